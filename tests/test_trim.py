@@ -1,0 +1,252 @@
+import math
+import sys
+import types
+
+import numpy as np
+import pytest
+
+from qtank import trim as trimming
+from qtank.trim import Candidate, TrimError, measure, qualifies, trim, write_table
+
+INDUCTANCE = 1e-9
+NOMINAL_C = 0.92e-12
+GAIN_AT_60_MHZ = 37.5
+
+
+class FakeTank:
+    """Parallel RLC tank where the Q code sets G and the coarse code and vtune set C."""
+
+    vdd = 1.2
+
+    def __init__(self, bandwidths, gain_at_60_mhz=GAIN_AT_60_MHZ, c_offset=0.0, varactor=0.06e-12,
+                 loss_per_volt=0.0):
+        self.bandwidths = bandwidths  # Hz at NOMINAL_C, one per Q code, negative for net gain
+        self.gm = 10 ** (gain_at_60_mhz / 20) * 2 * math.pi * NOMINAL_C * 60e6
+        self.c_offset = c_offset
+        self.varactor = varactor
+        self.loss_per_volt = loss_per_volt  # bandwidth added per volt below vdd / 2
+        self.calls = []
+
+    def capacitance(self, c, vtune):
+        return 0.80e-12 + self.c_offset + (7 - c) * 0.03e-12 + self.varactor * (1 - vtune / self.vdd)
+
+    def conductance(self, q, vtune):
+        bandwidth = self.bandwidths[q] + self.loss_per_volt * (self.vdd / 2 - vtune)
+        return 2 * math.pi * NOMINAL_C * bandwidth
+
+    def centre(self, c, vtune):
+        return 1 / (2 * math.pi * math.sqrt(INDUCTANCE * self.capacitance(c, vtune)))
+
+    def simulate(self, q, c, vtune, fstart, fstop, step):
+        self.calls.append((q, c, vtune, fstart, fstop, step))
+        f = fstart + step * np.arange(round((fstop - fstart) / step) + 1)
+        omega = 2 * math.pi * f
+        y = self.conductance(q, vtune) + 1j * (omega * self.capacitance(c, vtune) - 1 / (omega * INDUCTANCE))
+        return f, self.gm / y, y
+
+
+# bandwidth in MHz falls by 8 per Q code: 150, 142, ... 70, 62, 54, 46, 38, 30
+STEADY = [(150 - 8 * q) * 1e6 for q in range(16)]
+
+
+def run_trim(sim):
+    lines = []
+    result = trim(sim, log=lines.append)
+    return result, lines
+
+
+# MEASURE AND QUALIFY
+
+def test_measure_matches_closed_form():
+    sim = FakeTank(STEADY)
+    candidate = measure(sim, 11, 4, 0.6)
+    capacitance = sim.capacitance(4, 0.6)
+    expected_bw = sim.conductance(11, 0.6) / (2 * math.pi * capacitance)
+    assert candidate.fc_hz == pytest.approx(sim.centre(4, 0.6), abs=0.5e6)
+    assert candidate.bw_hz == pytest.approx(expected_bw, rel=0.01)
+    assert 10 ** (candidate.gain_db / 20) == pytest.approx(sim.gm / sim.conductance(11, 0.6), rel=0.01)
+    assert candidate.g_centre_s == pytest.approx(sim.conductance(11, 0.6), rel=1e-9)
+    assert not candidate.wider_than_sweep
+
+    coarse, fine = sim.calls
+    assert coarse[3:] == (4e9, 7e9, 10e6)
+    assert fine[5] == 1e6
+    assert fine[3] <= candidate.fc_hz - 150e6 and fine[4] >= candidate.fc_hz + 150e6
+
+
+def test_measure_wider_than_sweep_is_a_result():
+    sim = FakeTank([5e9] * 16)
+    candidate = measure(sim, 0, 4, 0.6)
+    assert candidate.wider_than_sweep
+    assert candidate.bw_hz == math.inf
+    ok, reason = qualifies(candidate)
+    assert not ok and reason.startswith("wider than the sweep")
+
+
+def candidate(**changes):
+    fields = dict(q=8, c=4, vtune=0.6, gain_db=37.5, fc_hz=5.25e9, bw_hz=60e6, g_centre_s=3e-4,
+                  wider_than_sweep=False)
+    fields.update(changes)
+    return Candidate(**fields)
+
+
+@pytest.mark.parametrize("changes, ok, reason", [
+    ({}, True, "ok"),
+    ({"bw_hz": 44e6}, False, "bw 44.0 MHz"),
+    ({"bw_hz": 76e6}, False, "bw 76.0 MHz"),
+    ({"gain_db": 35.4}, False, "gain 35.40 dB"),
+    ({"gain_db": 39.6}, False, "gain 39.60 dB"),
+    ({"g_centre_s": -3e-4}, False, "net negative conductance"),
+    ({"g_centre_s": 0.0}, False, "net negative conductance"),
+])
+def test_qualifies(changes, ok, reason):
+    verdict, why = qualifies(candidate(**changes))
+    assert verdict is ok
+    assert reason in why
+
+
+# TRIM
+
+def test_normal_trim_ends_on_centre():
+    sim = FakeTank(STEADY)
+    result, lines = run_trim(sim)
+    assert abs(result.candidate.fc_hz - 5.25e9) <= 2e6
+    assert qualifies(result.candidate) == (True, "ok")
+    assert (result.q, result.c) == (11, 4)
+    assert result.vtune == result.candidate.vtune
+    assert 0 < result.vtune < sim.vdd
+    assert len(lines) == len(result.table) == len(sim.calls) // 2
+
+
+def test_nearest_60_mhz_wins_among_several():
+    sim = FakeTank(STEADY)
+    result, _ = run_trim(sim)
+    passing = [attempt.q for attempt in result.table if attempt.step == "q" and attempt.ok]
+    assert passing == [10, 11, 12]  # 70, 62 and 54 MHz, 46 MHz fails on gain
+    assert result.q == 11
+
+    # reversing the code order must not change the choice
+    reversed_sim = FakeTank(STEADY[::-1])
+    assert run_trim(reversed_sim)[0].q == 4
+
+
+def test_negative_conductance_is_never_chosen():
+    # codes 12 to 15 have net negative conductance, and code 13 mirrors a perfect 60 MHz tank
+    bandwidths = [(150 - 8 * q) * 1e6 for q in range(12)] + [-50e6, -60e6, -70e6, -80e6]
+    bandwidths[11] = 51e6
+    sim = FakeTank(bandwidths)
+    result, _ = run_trim(sim)
+    assert result.q == 11
+    assert result.candidate.g_centre_s > 0
+    negatives = [attempt for attempt in result.table if attempt.step == "q" and attempt.q >= 12]
+    assert len(negatives) == 4
+    mirror = next(attempt for attempt in negatives if attempt.q == 13)
+    assert mirror.candidate.bw_hz == pytest.approx(60e6 * NOMINAL_C / sim.capacitance(4, 0.6), rel=0.01)
+    assert all(not attempt.ok and "net negative conductance" in attempt.reason for attempt in negatives)
+
+
+def test_only_negative_conductance_fails():
+    sim = FakeTank([-60e6] * 16)
+    with pytest.raises(TrimError, match="no Q code qualifies"):
+        run_trim(sim)
+
+
+def test_wider_than_sweep_codes_are_results():
+    bandwidths = [6e9, 5e9, 4e9, 3e9] + STEADY[4:]
+    sim = FakeTank(bandwidths)
+    result, _ = run_trim(sim)
+    wide = [attempt for attempt in result.table if attempt.step == "q" and attempt.q < 4]
+    assert all(attempt.candidate.wider_than_sweep and attempt.candidate.bw_hz == math.inf for attempt in wide)
+    assert all(attempt.reason.startswith("wider than the sweep") for attempt in wide)
+    assert result.q == 11
+
+
+def test_nothing_qualifies_raises_with_the_table():
+    sim = FakeTank(STEADY, gain_at_60_mhz=20.0)
+    lines = []
+    with pytest.raises(TrimError) as caught:
+        trim(sim, log=lines.append)
+    error = caught.value
+    assert isinstance(error, RuntimeError)
+    assert len(error.table) == 16 and len(lines) == 16
+    assert not any(attempt.ok for attempt in error.table)
+    message = str(error)
+    assert "no Q code qualifies" in message
+    for q in range(16):
+        assert f"q={q:<2d} c=4 vtune=0.6000 V" in message
+    assert message.count("outside 35.5 to 39.5 dB") == 16
+
+
+def test_unbracketed_centre_raises():
+    sim = FakeTank(STEADY, varactor=0.005e-12, c_offset=0.015e-12)
+    with pytest.raises(TrimError, match="does not bracket"):
+        run_trim(sim)
+
+
+def test_final_point_failing_repeats_the_q_search():
+    # the tank loses Q as vtune drops, and the centre needs vtune well below vdd / 2
+    sim = FakeTank(STEADY, c_offset=0.015e-12, loss_per_volt=100e6)
+    result, lines = run_trim(sim)
+    steps = [attempt.step for attempt in result.table]
+    assert "q again" in steps and "vtune again" in steps
+    assert any("choosing the Q code again" in line for line in lines)
+    assert abs(result.candidate.fc_hz - 5.25e9) <= 2e6
+    assert qualifies(result.candidate)[0]
+    first_q = next(attempt.q for attempt in result.table if attempt.step == "vtune")
+    assert result.q != first_q
+
+
+# TABLE
+
+def test_write_table(tmp_path):
+    path = tmp_path / "spice" / "trim.spice"
+    write_table(path, {0: (8, 4, 0.59), 1: (7, 3, 0.6), 2: (6, 4, 0.61234)}, "first line\nsecond line")
+    assert path.read_text() == (
+        "* Generated by qtank/trim.py (make trim). Do not edit.\n"
+        "* first line\n"
+        "* second line\n"
+        ".param trim_q = {corner_index == 1 ? 7 : corner_index == 2 ? 6 : 8}\n"
+        ".param trim_c = {corner_index == 1 ? 3 : corner_index == 2 ? 4 : 4}\n"
+        ".param trim_vtune = {corner_index == 1 ? 0.6000 : corner_index == 2 ? 0.6123 : 0.5900}\n")
+
+
+@pytest.mark.parametrize("results", [
+    {0: (8, 4, 0.6), 1: (8, 4, 0.6)},
+    {0: (16, 4, 0.6), 1: (8, 4, 0.6), 2: (8, 4, 0.6)},
+    {0: (8, 8, 0.6), 1: (8, 4, 0.6), 2: (8, 4, 0.6)},
+    {0: (8, 4, math.nan), 1: (8, 4, 0.6), 2: (8, 4, 0.6)},
+])
+def test_write_table_rejects_bad_results(tmp_path, results):
+    with pytest.raises(ValueError):
+        write_table(tmp_path / "trim.spice", results, "note")
+
+
+# COMMAND LINE
+
+@pytest.fixture
+def fake_spice(monkeypatch):
+    def install(bandwidths):
+        module = types.ModuleType("qtank.spice")
+        module.LnaSimulator = lambda corner: FakeTank(bandwidths)
+        monkeypatch.setitem(sys.modules, "qtank.spice", module)
+    return install
+
+
+def test_main_writes_typical_codes_for_every_corner(tmp_path, fake_spice, capsys):
+    fake_spice(STEADY)
+    out = tmp_path / "trim.spice"
+    assert trimming.main(["--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0] == "* Generated by qtank/trim.py (make trim). Do not edit."
+    assert any("slow and fast entries carry the typical codes" in line for line in lines)
+    assert lines[-3] == ".param trim_q = {corner_index == 1 ? 11 : corner_index == 2 ? 11 : 11}"
+    assert "trimmed tt" in capsys.readouterr().out
+
+
+def test_main_reports_failure(tmp_path, fake_spice, capsys):
+    fake_spice([-60e6] * 16)
+    out = tmp_path / "trim.spice"
+    assert trimming.main(["--out", str(out)]) == 1
+    assert not out.exists()
+    printed = capsys.readouterr().out
+    assert "trim failed" in printed and printed.count("net negative conductance") >= 16

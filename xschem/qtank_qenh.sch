@@ -1,0 +1,574 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {WIRE LOAD} 340 -660 0 0 0.4 0.4 {}
+T {wire load estimate} 350 -420 0 0 0.2 0.2 {}
+T {wire load estimate} 550 -420 0 0 0.2 0.2 {}
+T {wire load estimate} 750 -420 0 0 0.2 0.2 {}
+T {wire load estimate} 950 -420 0 0 0.2 0.2 {}
+T {CROSS-COUPLED PAIR} 2400 -740 0 0 0.4 0.4 {}
+T {gm near 15 mS at 2.4 mA,
+before degeneration} 2340 -625 0 0 0.2 0.2 {}
+T {matched to M5} 2750 -615 0 0 0.2 0.2 {}
+T {about 200 ohm
+between split sources} 2490 -410 0 0 0.2 0.2 {}
+T {RISING-LOSS BRANCH} 3200 -740 0 0 0.4 0.4 {}
+T {40 ohm, series R of the
+rising-loss branch} 3420 -570 0 0 0.2 0.2 {}
+T {172 fF, branch loss rises as f^2
+and holds Re(Y) above 5.6 GHz} 3420 -450 0 0 0.2 0.2 {}
+T {TAILS P SIDE} 100 -250 0 0 0.5 0.5 {}
+T {ALWAYS ON, 14 UNITS} 120 -150 0 0 0.3 0.3 {}
+T {BIT 0, 1 UNIT} 620 -150 0 0 0.3 0.3 {}
+T {BIT 1, 2 UNITS} 1120 -150 0 0 0.3 0.3 {}
+T {BIT 2, 4 UNITS} 1620 -150 0 0 0.3 0.3 {}
+T {BIT 3, 8 UNITS} 2120 -150 0 0 0.3 0.3 {}
+T {14 units, L 0.5u
+for output resistance} 380 -20 0 0 0.2 0.2 {}
+T {always on, same stack
+as the DAC bits} 380 120 0 0 0.2 0.2 {}
+T {0.1 V drop, lowers mirror
+noise and mismatch} 380 230 0 0 0.2 0.2 {}
+T {one unit} 880 -20 0 0 0.2 0.2 {}
+T {bit switch} 880 120 0 0 0.2 0.2 {}
+T {1 kohm unit degeneration} 880 230 0 0 0.2 0.2 {}
+T {two units} 1380 -20 0 0 0.2 0.2 {}
+T {bit switch} 1380 120 0 0 0.2 0.2 {}
+T {0.1 V at 0.2 mA} 1380 230 0 0 0.2 0.2 {}
+T {four units} 1880 -20 0 0 0.2 0.2 {}
+T {bit switch} 1880 120 0 0 0.2 0.2 {}
+T {0.1 V at 0.4 mA} 1880 230 0 0 0.2 0.2 {}
+T {eight units} 2380 -20 0 0 0.2 0.2 {}
+T {bit switch} 2380 120 0 0 0.2 0.2 {}
+T {0.1 V at 0.8 mA} 2380 230 0 0 0.2 0.2 {}
+T {TAILS N SIDE} 3000 -250 0 0 0.5 0.5 {}
+T {BIT 3, 8 UNITS} 3020 -150 0 0 0.3 0.3 {}
+T {BIT 2, 4 UNITS} 3520 -150 0 0 0.3 0.3 {}
+T {BIT 1, 2 UNITS} 4020 -150 0 0 0.3 0.3 {}
+T {BIT 0, 1 UNIT} 4520 -150 0 0 0.3 0.3 {}
+T {ALWAYS ON, 14 UNITS} 5020 -150 0 0 0.3 0.3 {}
+T {as T4P} 3280 -20 0 0 0.2 0.2 {}
+T {as S4P} 3280 120 0 0 0.2 0.2 {}
+T {as R4P} 3280 230 0 0 0.2 0.2 {}
+T {as T3P} 3780 -20 0 0 0.2 0.2 {}
+T {as S3P} 3780 120 0 0 0.2 0.2 {}
+T {as R3P} 3780 230 0 0 0.2 0.2 {}
+T {as T2P} 4280 -20 0 0 0.2 0.2 {}
+T {as S2P} 4280 120 0 0 0.2 0.2 {}
+T {as R2P} 4280 230 0 0 0.2 0.2 {}
+T {as T1P} 4780 -20 0 0 0.2 0.2 {}
+T {as S1P} 4780 120 0 0 0.2 0.2 {}
+T {as R1P} 4780 230 0 0 0.2 0.2 {}
+T {as T0P} 5280 -20 0 0 0.2 0.2 {}
+T {as S0P} 5280 120 0 0 0.2 0.2 {}
+T {as R0P} 5280 230 0 0 0.2 0.2 {}
+N 400 -530 400 -560 {lab=s_p}
+N 400 -470 400 -440 {lab=vss}
+N 600 -530 600 -560 {lab=s_n}
+N 600 -470 600 -440 {lab=vss}
+N 800 -530 800 -560 {lab=tank_p}
+N 800 -470 800 -440 {lab=vss}
+N 1000 -530 1000 -560 {lab=tank_n}
+N 1000 -470 1000 -440 {lab=vss}
+N 2470 -530 2470 -570 {lab=tank_p}
+N 2470 -500 2570 -500 {lab=vss}
+N 2470 -470 2470 -430 {lab=s_p}
+N 2470 -430 2670 -430 {lab=s_p}
+N 2470 -430 2470 -80 {lab=s_p}
+N 2870 -530 2870 -570 {lab=tank_n}
+N 2870 -500 2970 -500 {lab=vss}
+N 2870 -470 2870 -340 {lab=s_n}
+N 2670 -370 2670 -340 {lab=s_n}
+N 2670 -340 2870 -340 {lab=s_n}
+N 2870 -340 2870 -80 {lab=s_n}
+N 3300 -560 3300 -600 {lab=tank_p}
+N 3300 -500 3300 -480 {lab=b1}
+N 3300 -480 3300 -460 {lab=b1}
+N 3300 -400 3300 -360 {lab=tank_n}
+N 220 -80 720 -80 {lab=s_p}
+N 720 -80 1220 -80 {lab=s_p}
+N 1220 -80 1720 -80 {lab=s_p}
+N 1720 -80 2220 -80 {lab=s_p}
+N 2220 -80 2470 -80 {lab=s_p}
+N 2870 -80 3120 -80 {lab=s_n}
+N 3120 -80 3620 -80 {lab=s_n}
+N 3620 -80 4120 -80 {lab=s_n}
+N 4120 -80 4620 -80 {lab=s_n}
+N 4620 -80 5120 -80 {lab=s_n}
+N 220 340 720 340 {lab=vss}
+N 720 340 1220 340 {lab=vss}
+N 1220 340 1720 340 {lab=vss}
+N 1720 340 2220 340 {lab=vss}
+N 2220 340 3120 340 {lab=vss}
+N 3120 340 3620 340 {lab=vss}
+N 3620 340 4120 340 {lab=vss}
+N 4120 340 4620 340 {lab=vss}
+N 4620 340 5120 340 {lab=vss}
+N 220 -80 220 -30 {lab=s_p}
+N 220 0 320 0 {lab=vss}
+N 220 30 220 70 {lab=a0p}
+N 220 70 220 110 {lab=a0p}
+N 220 140 320 140 {lab=vss}
+N 220 170 220 200 {lab=r0p}
+N 220 200 220 230 {lab=r0p}
+N 220 290 220 340 {lab=vss}
+N 720 -80 720 -30 {lab=s_p}
+N 720 0 820 0 {lab=vss}
+N 720 30 720 70 {lab=a1p}
+N 720 70 720 110 {lab=a1p}
+N 720 140 820 140 {lab=vss}
+N 720 170 720 200 {lab=r1p}
+N 720 200 720 230 {lab=r1p}
+N 720 290 720 340 {lab=vss}
+N 1220 -80 1220 -30 {lab=s_p}
+N 1220 0 1320 0 {lab=vss}
+N 1220 30 1220 70 {lab=a2p}
+N 1220 70 1220 110 {lab=a2p}
+N 1220 140 1320 140 {lab=vss}
+N 1220 170 1220 200 {lab=r2p}
+N 1220 200 1220 230 {lab=r2p}
+N 1220 290 1220 340 {lab=vss}
+N 1720 -80 1720 -30 {lab=s_p}
+N 1720 0 1820 0 {lab=vss}
+N 1720 30 1720 70 {lab=a3p}
+N 1720 70 1720 110 {lab=a3p}
+N 1720 140 1820 140 {lab=vss}
+N 1720 170 1720 200 {lab=r3p}
+N 1720 200 1720 230 {lab=r3p}
+N 1720 290 1720 340 {lab=vss}
+N 2220 -80 2220 -30 {lab=s_p}
+N 2220 0 2320 0 {lab=vss}
+N 2220 30 2220 70 {lab=a4p}
+N 2220 70 2220 110 {lab=a4p}
+N 2220 140 2320 140 {lab=vss}
+N 2220 170 2220 200 {lab=r4p}
+N 2220 200 2220 230 {lab=r4p}
+N 2220 290 2220 340 {lab=vss}
+N 3120 -80 3120 -30 {lab=s_n}
+N 3120 0 3220 0 {lab=vss}
+N 3120 30 3120 70 {lab=a4n}
+N 3120 70 3120 110 {lab=a4n}
+N 3120 140 3220 140 {lab=vss}
+N 3120 170 3120 200 {lab=r4n}
+N 3120 200 3120 230 {lab=r4n}
+N 3120 290 3120 340 {lab=vss}
+N 3620 -80 3620 -30 {lab=s_n}
+N 3620 0 3720 0 {lab=vss}
+N 3620 30 3620 70 {lab=a3n}
+N 3620 70 3620 110 {lab=a3n}
+N 3620 140 3720 140 {lab=vss}
+N 3620 170 3620 200 {lab=r3n}
+N 3620 200 3620 230 {lab=r3n}
+N 3620 290 3620 340 {lab=vss}
+N 4120 -80 4120 -30 {lab=s_n}
+N 4120 0 4220 0 {lab=vss}
+N 4120 30 4120 70 {lab=a2n}
+N 4120 70 4120 110 {lab=a2n}
+N 4120 140 4220 140 {lab=vss}
+N 4120 170 4120 200 {lab=r2n}
+N 4120 200 4120 230 {lab=r2n}
+N 4120 290 4120 340 {lab=vss}
+N 4620 -80 4620 -30 {lab=s_n}
+N 4620 0 4720 0 {lab=vss}
+N 4620 30 4620 70 {lab=a1n}
+N 4620 70 4620 110 {lab=a1n}
+N 4620 140 4720 140 {lab=vss}
+N 4620 170 4620 200 {lab=r1n}
+N 4620 200 4620 230 {lab=r1n}
+N 4620 290 4620 340 {lab=vss}
+N 5120 -80 5120 -30 {lab=s_n}
+N 5120 0 5220 0 {lab=vss}
+N 5120 30 5120 70 {lab=a0n}
+N 5120 70 5120 110 {lab=a0n}
+N 5120 140 5220 140 {lab=vss}
+N 5120 170 5120 200 {lab=r0n}
+N 5120 200 5120 230 {lab=r0n}
+N 5120 290 5120 340 {lab=vss}
+C {iopin.sym} -200 -560 0 0 {name=p1 lab=tank_p}
+C {iopin.sym} -200 -520 0 0 {name=p2 lab=tank_n}
+C {ipin.sym} -200 -480 0 0 {name=p3 lab=vb_tail}
+C {ipin.sym} -200 -440 0 0 {name=p4 lab=q0}
+C {ipin.sym} -200 -400 0 0 {name=p5 lab=q1}
+C {ipin.sym} -200 -360 0 0 {name=p6 lab=q2}
+C {ipin.sym} -200 -320 0 0 {name=p7 lab=q3}
+C {iopin.sym} -200 -280 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -200 -240 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 -500 0 0 {name=M5
+l=0.13u
+w=40u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -500 0 0 {name=M6
+l=0.13u
+w=40u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 2670 -400 0 0 {name=RD
+w=1e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rsil.sym} 3300 -530 0 0 {name=RB
+w=2e-6
+l=10e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/cap_cmim.sym} 3300 -430 0 0 {name=CB
+model=cap_cmim
+w=10e-6
+l=11.5e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=T0P
+l=0.5u
+w=56u
+ng=28
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=S0P
+l=0.13u
+w=56u
+ng=28
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P
+w=7e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 0 0 0 {name=T0N
+l=0.5u
+w=56u
+ng=28
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 140 0 0 {name=S0N
+l=0.13u
+w=56u
+ng=28
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N
+w=7e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=T1P
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=S1P
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=R1P
+w=0.5e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=T1N
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 140 0 0 {name=S1N
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 4620 260 0 0 {name=R1N
+w=0.5e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=T2P
+l=0.5u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 140 0 0 {name=S2P
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R2P
+w=1e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=T2N
+l=0.5u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 140 0 0 {name=S2N
+l=0.13u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 4120 260 0 0 {name=R2N
+w=1e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=T3P
+l=0.5u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=S3P
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 1720 260 0 0 {name=R3P
+w=2e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=T3N
+l=0.5u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 140 0 0 {name=S3N
+l=0.13u
+w=16u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 3620 260 0 0 {name=R3N
+w=2e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=T4P
+l=0.5u
+w=32u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 140 0 0 {name=S4P
+l=0.13u
+w=32u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 2220 260 0 0 {name=R4P
+w=4e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=T4N
+l=0.5u
+w=32u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 140 0 0 {name=S4N
+l=0.13u
+w=32u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 3120 260 0 0 {name=R4N
+w=4e-6
+l=1.75e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/cap_cpara.sym} 400 -500 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 -500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 -500 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -500 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 -560 0 0 {name=l1 sig_type=std_logic lab=s_p}
+C {lab_pin.sym} 400 -440 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 -560 0 0 {name=l3 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 600 -440 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -560 0 0 {name=l5 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 800 -440 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 -560 0 0 {name=l7 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 1000 -440 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2470 -570 0 1 {name=l9 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 2430 -500 0 0 {name=l10 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 2570 -500 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2870 -570 0 1 {name=l12 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 2830 -500 0 0 {name=l13 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 2970 -500 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3300 -600 0 0 {name=l15 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 3300 -480 0 0 {name=l16 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 3300 -360 0 0 {name=l17 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 220 -80 0 0 {name=l18 sig_type=std_logic lab=s_p}
+C {lab_pin.sym} 5120 -80 0 1 {name=l19 sig_type=std_logic lab=s_n}
+C {lab_pin.sym} 220 340 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5120 340 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 320 0 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 70 0 0 {name=l24 sig_type=std_logic lab=a0p}
+C {lab_pin.sym} 180 140 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 140 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 200 0 0 {name=l27 sig_type=std_logic lab=r0p}
+C {lab_pin.sym} 680 0 0 0 {name=l28 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 820 0 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 70 0 0 {name=l30 sig_type=std_logic lab=a1p}
+C {lab_pin.sym} 680 140 0 0 {name=l31 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 820 140 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 200 0 0 {name=l33 sig_type=std_logic lab=r1p}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 1320 0 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 70 0 0 {name=l36 sig_type=std_logic lab=a2p}
+C {lab_pin.sym} 1180 140 0 0 {name=l37 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1320 140 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 200 0 0 {name=l39 sig_type=std_logic lab=r2p}
+C {lab_pin.sym} 1680 0 0 0 {name=l40 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 1820 0 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 70 0 0 {name=l42 sig_type=std_logic lab=a3p}
+C {lab_pin.sym} 1680 140 0 0 {name=l43 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 1820 140 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 200 0 0 {name=l45 sig_type=std_logic lab=r3p}
+C {lab_pin.sym} 2180 0 0 0 {name=l46 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 2320 0 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 70 0 0 {name=l48 sig_type=std_logic lab=a4p}
+C {lab_pin.sym} 2180 140 0 0 {name=l49 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 2320 140 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 200 0 0 {name=l51 sig_type=std_logic lab=r4p}
+C {lab_pin.sym} 3080 0 0 0 {name=l52 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 3220 0 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 70 0 0 {name=l54 sig_type=std_logic lab=a4n}
+C {lab_pin.sym} 3080 140 0 0 {name=l55 sig_type=std_logic lab=q3}
+C {lab_pin.sym} 3220 140 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3120 200 0 0 {name=l57 sig_type=std_logic lab=r4n}
+C {lab_pin.sym} 3580 0 0 0 {name=l58 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 3720 0 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 70 0 0 {name=l60 sig_type=std_logic lab=a3n}
+C {lab_pin.sym} 3580 140 0 0 {name=l61 sig_type=std_logic lab=q2}
+C {lab_pin.sym} 3720 140 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 200 0 0 {name=l63 sig_type=std_logic lab=r3n}
+C {lab_pin.sym} 4080 0 0 0 {name=l64 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 4220 0 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4120 70 0 0 {name=l66 sig_type=std_logic lab=a2n}
+C {lab_pin.sym} 4080 140 0 0 {name=l67 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 4220 140 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4120 200 0 0 {name=l69 sig_type=std_logic lab=r2n}
+C {lab_pin.sym} 4580 0 0 0 {name=l70 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 4720 0 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 70 0 0 {name=l72 sig_type=std_logic lab=a1n}
+C {lab_pin.sym} 4580 140 0 0 {name=l73 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 4720 140 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 200 0 0 {name=l75 sig_type=std_logic lab=r1n}
+C {lab_pin.sym} 5080 0 0 0 {name=l76 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 5220 0 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5120 70 0 0 {name=l78 sig_type=std_logic lab=a0n}
+C {lab_pin.sym} 5080 140 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5220 140 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5120 200 0 0 {name=l81 sig_type=std_logic lab=r0n}
