@@ -27,14 +27,12 @@ T {carries the DC drop of the
 tail inductor} 1850 135 0 0 0.2 0.2 {}
 T {matched to XMP} 2540 -250 0 0 0.2 0.2 {}
 T {sink ratio 9} 2540 -115 0 0 0.2 0.2 {}
-T {XR9 at one ninth of the width} 2550 135 0 0 0.2 0.2 {}
+T {scaled from XR9 by the sink ratio} 2550 135 0 0 0.2 0.2 {}
 T {filtered vdd for the
 cascode gates} 3230 -250 0 0 0.2 0.2 {}
-T {RC filter with XRC} 3220 -100 0 0 0.2 0.2 {}
+T {RC filter with XRC, 3 ns} 3220 -100 0 0 0.2 0.2 {}
 T {AC ground for the gate
 bias resistors} 3220 100 0 0 0.2 0.2 {}
-T {vdd/2 divider, 20 uA} 3630 -175 0 0 0.2 0.2 {}
-T {matched to XRV1} 3630 -30 0 0 0.2 0.2 {}
 T {AC ground for the varactor
 gate resistors} 4120 140 0 0 0.2 0.2 {}
 N 60 -320 1020 -320 {lab=vdd}
@@ -115,12 +113,7 @@ N 3100 -320 3100 -260 {lab=vdd}
 N 3100 -200 3100 -160 {lab=vb_cas}
 N 3100 -160 3100 -130 {lab=vb_cas}
 N 3100 140 3100 260 {lab=vss}
-N 3500 -320 3500 -180 {lab=vdd}
-N 3500 -120 3500 -90 {lab=vb_var}
-N 3500 -90 3500 -50 {lab=vb_var}
-N 3500 -90 4000 -90 {lab=vb_var}
 N 4000 -90 4000 120 {lab=vb_var}
-N 3500 10 3500 260 {lab=vss}
 N 4000 180 4000 260 {lab=vss}
 C {ipin.sym} -360 -330 0 0 {name=p1 lab=iref}
 C {opin.sym} -340 -300 0 0 {name=p2 lab=vb_in}
@@ -206,8 +199,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1720 150 0 0 {name=RI
-w=1u
-l=0.46u
+w=2u
+l=1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -241,7 +234,7 @@ m=1
 }
 C {sg13g2_pr/rhigh.sym} 3100 -230 0 0 {name=RC
 w=0.5u
-l=4u
+l=1u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -261,24 +254,6 @@ w=25u
 l=25u
 m=1
 spiceprefix=X
-}
-C {sg13g2_pr/rhigh.sym} 3500 -150 0 0 {name=RV1
-w=0.5u
-l=11u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {sg13g2_pr/rhigh.sym} 3500 -20 0 0 {name=RV2
-w=0.5u
-l=11u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 4000 150 0 0 {name=CV
 model=cap_cmim
@@ -309,4 +284,84 @@ C {lab_pin.sym} 2430 -40 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3100 -160 0 0 {name=l20 sig_type=std_logic lab=vb_cas}
 C {lab_pin.sym} 3100 -70 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3100 80 0 0 {name=l22 sig_type=std_logic lab=vb_in}
-C {lab_pin.sym} 3500 -90 0 0 {name=l23 sig_type=std_logic lab=vb_var}
+C {sg13g2_pr/rhigh.sym} 3500 -230 0 0 {name=RV1
+w=0.5u
+l=4u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -100 0 0 {name=MVN
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 20 0 0 {name=MVP
+l=0.5u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/rhigh.sym} 3700 150 0 0 {name=RV2
+w=0.5u
+l=1.2u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -100 0 0 {name=MON
+l=0.5u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 20 0 0 {name=MOP
+l=0.5u
+w=32u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3500 -260 0 0 {name=lv0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3500 -200 0 0 {name=lv1 sig_type=std_logic lab=va}
+C {lab_pin.sym} 3480 -100 0 0 {name=lv2 sig_type=std_logic lab=va}
+C {lab_pin.sym} 3520 -130 0 1 {name=lv3 sig_type=std_logic lab=va}
+C {lab_pin.sym} 3520 -70 0 1 {name=lv4 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 3520 -100 0 1 {name=lv5 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3480 20 0 0 {name=lv6 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3520 -10 0 1 {name=lv7 sig_type=std_logic lab=vm}
+C {lab_pin.sym} 3520 50 0 1 {name=lv8 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3520 20 0 1 {name=lv9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3700 120 0 0 {name=lv10 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3700 180 0 0 {name=lv11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3880 -100 0 0 {name=lv12 sig_type=std_logic lab=va}
+C {lab_pin.sym} 3920 -130 0 1 {name=lv13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3920 -70 0 1 {name=lv14 sig_type=std_logic lab=vb_var}
+C {lab_pin.sym} 3920 -100 0 1 {name=lv15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3880 20 0 0 {name=lv16 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 3920 -10 0 1 {name=lv17 sig_type=std_logic lab=vb_var}
+C {lab_pin.sym} 3920 50 0 1 {name=lv18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3920 20 0 1 {name=lv19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4000 -90 0 0 {name=lv20 sig_type=std_logic lab=vb_var}
+T {VB_VAR FOLLOWER} 3450 -330 0 0 0.4 0.4 {}
+T {sets the follower
+current, about 12 uA} 3560 -250 0 0 0.2 0.2 {}
+T {diodes that bias the
+followers near vdd/2} 3560 -40 0 0 0.2 0.2 {}
+T {sized with XRV1 for
+0.6 V at vb_var} 3730 130 0 0 0.2 0.2 {}
+T {complementary follower, 4x the diodes:
+sinks the charge that the varactor gates
+dump at power-up, so vb_var settles in 40 ns} 3960 -200 0 0 0.2 0.2 {}

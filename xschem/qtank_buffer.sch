@@ -6,19 +6,19 @@ S {}
 E {}
 T {PORTS} -340 -250 0 0 0.3 0.3 {}
 T {FOLLOWER P SIDE} 140 -280 0 0 0.3 0.3 {}
-T {FOLLOWER N SIDE} 740 -280 0 0 0.3 0.3 {}
+T {FOLLOWER N SIDE} 840 -280 0 0 0.3 0.3 {}
 T {follower, small gate load
 on the tank} 340 -130 0 0 0.2 0.2 {}
 T {0.45 mA sink, stays on at -45 dBm
 into the mixer load} 340 -20 0 0 0.2 0.2 {}
 T {0.1 V degeneration} 340 100 0 0 0.2 0.2 {}
-T {matched to XM7} 940 -130 0 0 0.2 0.2 {}
-T {matched to XM9} 940 -20 0 0 0.2 0.2 {}
-T {matched to XR9} 940 100 0 0 0.2 0.2 {}
+T {matched to XM7} 1040 -130 0 0 0.2 0.2 {}
+T {matched to XM9} 1040 -20 0 0 0.2 0.2 {}
+T {matched to XR9} 1040 100 0 0 0.2 0.2 {}
 N 100 -220 220 -220 {lab=vdd}
-N 220 -220 820 -220 {lab=vdd}
+N 220 -220 920 -220 {lab=vdd}
 N 220 -220 220 -130 {lab=vdd}
-N 820 -220 820 -130 {lab=vdd}
+N 920 -220 920 -130 {lab=vdd}
 N 220 -70 220 -50 {lab=out_p}
 N 220 -50 220 -30 {lab=out_p}
 N 220 -50 260 -50 {lab=out_p}
@@ -30,17 +30,17 @@ N 220 30 220 60 {lab=r9}
 N 220 60 220 90 {lab=r9}
 N 220 150 220 200 {lab=vss}
 N 100 200 220 200 {lab=vss}
-N 220 200 820 200 {lab=vss}
-N 820 -70 820 -50 {lab=out_n}
-N 820 -50 820 -30 {lab=out_n}
-N 820 -50 860 -50 {lab=out_n}
-N 830 -100 830 0 {lab=vss}
-N 820 -100 830 -100 {lab=vss}
-N 820 0 830 0 {lab=vss}
-N 830 0 830 50 {lab=vss}
-N 820 30 820 60 {lab=r10}
-N 820 60 820 90 {lab=r10}
-N 820 150 820 200 {lab=vss}
+N 220 200 920 200 {lab=vss}
+N 920 -70 920 -50 {lab=out_n}
+N 920 -50 920 -30 {lab=out_n}
+N 920 -50 960 -50 {lab=out_n}
+N 930 -100 930 0 {lab=vss}
+N 920 -100 930 -100 {lab=vss}
+N 920 0 930 0 {lab=vss}
+N 930 0 930 50 {lab=vss}
+N 920 30 920 60 {lab=r10}
+N 920 60 920 90 {lab=r10}
+N 920 150 920 200 {lab=vss}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=tank_p}
 C {ipin.sym} -300 -170 0 0 {name=p2 lab=tank_n}
 C {opin.sym} -280 -140 0 0 {name=p3 lab=out_p}
@@ -73,7 +73,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M8
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=M8
 l=0.13u
 w=20u
 ng=10
@@ -81,7 +81,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M10
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M10
 l=0.5u
 w=18u
 ng=9
@@ -89,7 +89,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 820 120 0 0 {name=R10
+C {sg13g2_pr/rppd.sym} 920 120 0 0 {name=R10
 w=4.5u
 l=3.6u
 model=rppd
@@ -105,8 +105,8 @@ C {lab_pin.sym} 180 0 0 0 {name=l4 sig_type=std_logic lab=vb_buf}
 C {lab_pin.sym} 260 -50 0 1 {name=l5 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 230 50 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 60 0 0 {name=l7 sig_type=std_logic lab=r9}
-C {lab_pin.sym} 780 -100 0 0 {name=l8 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 780 0 0 0 {name=l9 sig_type=std_logic lab=vb_buf}
-C {lab_pin.sym} 860 -50 0 1 {name=l10 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 830 50 0 1 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 60 0 0 {name=l12 sig_type=std_logic lab=r10}
+C {lab_pin.sym} 880 -100 0 0 {name=l8 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 880 0 0 0 {name=l9 sig_type=std_logic lab=vb_buf}
+C {lab_pin.sym} 960 -50 0 1 {name=l10 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 930 50 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 60 0 0 {name=l12 sig_type=std_logic lab=r10}
