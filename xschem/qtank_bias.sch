@@ -365,3 +365,17 @@ T {sized with XRV1 for
 T {complementary follower, 4x the diodes:
 sinks the charge that the varactor gates
 dump at power-up, so vb_var settles in 40 ns} 3960 -200 0 0 0.2 0.2 {}
+T {WIRE LOADS} 0 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 470 0 0 {name=lw1a sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 0 530 0 0 {name=lw1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 120 500 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 120 470 0 0 {name=lw2a sig_type=std_logic lab=vb_var}
+C {lab_pin.sym} 120 530 0 0 {name=lw2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 240 500 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 240 470 0 0 {name=lw3a sig_type=std_logic lab=vb_in}
+C {lab_pin.sym} 240 530 0 0 {name=lw3b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 500 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 360 470 0 0 {name=lw4a sig_type=std_logic lab=vb_buf}
+C {lab_pin.sym} 360 530 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {estimated wire loads, 20f a net} 0 560 0 0 0.2 0.2 {}

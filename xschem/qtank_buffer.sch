@@ -110,3 +110,11 @@ C {lab_pin.sym} 880 0 0 0 {name=l9 sig_type=std_logic lab=vb_buf}
 C {lab_pin.sym} 960 -50 0 1 {name=l10 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 930 50 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 60 0 0 {name=l12 sig_type=std_logic lab=r10}
+T {WIRE LOADS} 0 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=lw1a sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 0 430 0 0 {name=lw1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 120 400 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 120 370 0 0 {name=lw2a sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 120 430 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {estimated wire loads, 10f a net} 0 460 0 0 0.2 0.2 {}

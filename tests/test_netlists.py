@@ -1,0 +1,40 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["qtank_input", "qtank_qenh", "qtank_varbank", "qtank_bias", "qtank_buffer"]
+JUNCTIONS = ("as", "ad", "ps", "pd")
+
+
+def netlist(cell):
+    path = ROOT / "build" / "xschem" / f"{cell}.spice"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make netlists first")
+    return path.read_text()
+
+
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell != "qtank_varbank"])
+def test_mos_junctions_come_from_the_kit_wrapper(cell):
+    # The kit's sg13_lv wrappers compute as, ad, ps and pd from w and ng only when they are left at 0.
+    devices = re.findall(r"(?im)^(x\S+) .* (sg13_lv_[np]mos) (.*)$", netlist(cell))
+    assert devices, f"{cell} has no MOS device"
+    for name, _, parameters in devices:
+        given = dict(re.findall(r"(\w+)=(\S+)", parameters))
+        assert "ng" in given and "w" in given, name
+        for junction in JUNCTIONS:
+            assert float(given.get(junction, "0")) == 0, f"{cell} {name} sets {junction}"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_has_wire_loads(cell):
+    assert re.search(r"(?im)^x\S+ \S+ \S+ cparasitic C=\d", netlist(cell)), f"{cell} has no cap_cpara wire load"
+
+
+def test_no_multiplier_on_own_subcircuits():
+    # ngspice can drop m on a subcircuit silently, so our own cells are repeated instead.
+    for path in [*(ROOT / "spice").glob("*.spice"), *(ROOT / "benches").glob("*.sp*")]:
+        for line in path.read_text().splitlines():
+            if re.match(r"(?i)^x", line) and re.search(r"\bqtank_\w+\b", line):
+                assert not re.search(r"(?i)\bm\s*=", line), f"{path.name}: {line}"
