@@ -18,7 +18,7 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - Varactor gates on the tank at vdd move Vgw only between 1.2 V and 0, a C ratio near 1.2, so coarse and fine cannot span 5.13 to 5.37 GHz.
      - serious
      - Gates AC-coupled through cap_cmim of five times the varactor and biased at vb_var, wells on the code lines and vtune.
-     - ``reach`` bench (tt: 4946 to 5533 MHz, gap 5.3 MHz); ``varbank`` bench (C against code and vtune). Slow and fast not yet run.
+     - ``reach`` bench (tt: 4909 to 5469 MHz, gap 5.3 MHz); ``varbank`` bench (C against code and vtune). Slow and fast not yet run.
    * - R2
      - Input pair, tank loss, split tails and degeneration push the noise figure past 6 dB at slow.
      - serious
@@ -28,12 +28,12 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - Real admittance turns negative above the centre: the inductor's parallel loss falls as 1/f^2 while the pair, follower and split-source capacitance add negative conductance.
      - serious
      - A series R and cap_cmim branch across the tank whose loss rises with frequency, sized larger than planned (about 2.4 mS a side).
-     - ``admittance`` bench, 4 to 7 GHz with buffer and mixer load (tt 147 uS, least near 5.4 GHz). Fast shows net negative conductance at the typical codes (S3).
+     - ``admittance`` bench, 4 to 7 GHz with buffer and mixer load (tt 172 uS). Fast shows net negative conductance at the typical codes (S3).
    * - R4
      - Kick and function benches measured the wrong interval, and gear or a coarse step damps a Q near 85.
      - serious
      - Trapezoidal, 2 ps step, kick at 40 ns, envelope from the end of the pulse, tail current printed against its settled value.
-     - ``kick`` bench (tt 43.8 dB, tail error under 0.01 %); ``test_ring_decay_from_the_pulse_end`` and ``test_pulse_end_is_the_falling_edge`` on an ideal ring.
+     - ``kick`` bench (tt 50.9 dB, tail error under 0.01 %); ``test_ring_decay_from_the_pulse_end`` and ``test_pulse_end_is_the_falling_edge`` on an ideal ring.
    * - R5
      - The tail inductor's DC drop starves the input pair when the replica ignores it.
      - minor
@@ -73,12 +73,12 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - Varactor gates settle with 80 ns after power-up, so the function bench measures a detuned tank.
      - serious
      - Gate resistors sized for 7 ns, and vb_var driven by a complementary follower because the divider alone settled with 100 ns.
-     - ``function`` and ``kick`` benches print gate_bias_error_mv (tt 21 mV at 70 ns, function_tt met at 38.2 dB).
+     - ``function`` and ``kick`` benches print gate_bias_error_mv (tt 18 mV at 70 ns, function_tt met at 37.0 dB).
    * - B3
      - Noise at slow is 5.7 to 6.1 dB because the tank and Q-enhancement terms scale as T/gm^2.
      - serious
      - Input gm held by the Widlar-set replica, degenerated tail mirrors, contribution table.
-     - ``noise`` bench share table (tt: source 0.30, input 0.23, Q-enhancement 0.24, match 0.12). Slow not yet run.
+     - ``noise`` bench share table (tt: source 0.30, input 0.23, Q-enhancement 0.25, match 0.12). Slow not yet run.
    * - B4
      - A 1.1 margin of loss over negative conductance cannot hold at the centre.
      - serious
@@ -93,12 +93,12 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - Taking the first qualifying code lands at a window edge.
      - minor
      - Trim takes the qualifying code nearest 60 MHz.
-     - ``test_nearest_60_mhz_wins_among_several``; ``make trim`` (tt took code 11 at 53 MHz over code 10 at 68 MHz).
+     - ``test_nearest_60_mhz_wins_among_several``; ``make trim`` (tt took code 10 at 62 MHz).
    * - B7
      - The input has no real part but the losses, so S11 is about -7 dB at best.
      - minor
      - Expected miss of a stretch row.
-     - ``ac`` bench s11_db (tt -4.7 dB), printed.
+     - ``ac`` bench s11_db (tt -4.8 dB), printed.
    * - B8
      - 40 MHz bandwidth lies outside the trim window.
      - minor
@@ -108,17 +108,17 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - At -45 dBm the buffer's load current nearly reaches its sink current, and its input admittance moves with swing. The model leaves the buffer out.
      - serious
      - Buffer sink 0.45 mA a side. The model's block runs must include the loaded buffer.
-     - A -45 dBm run of the function deck at tt, made by hand: the gain falls 0.86 dB from the -60 dBm run (37.4 against 38.2 dB, tank 263 mV peak). Model not built yet.
+     - A -45 dBm run of the function deck at tt, made by hand before the wire loads of the varactor gates, buffer and bias were added: the gain falls 0.86 dB from the -60 dBm run (37.4 against 38.2 dB, tank 263 mV peak). Model not built yet.
    * - S2
      - One DAC step is wider than the window that trim accepts at fast.
      - serious
      - Still open: a tail reference that tracks the corner, and a step of at most 1.5 % of negative conductance.
-     - Trim at fast not yet run. At tt two codes qualify (steps of 13 MHz).
+     - Trim at fast not yet run. At tt the step near the trimmed code is about 13 MHz (``make trim`` table).
    * - S3
      - The rising-loss branch is too small to keep the admittance positive at fast.
      - serious
      - Branch already larger than planned. Still open at fast.
-     - ``admittance`` and a Q-code scan at fast with the typical codes: every code from 2 up gives net negative conductance, code 0 gives 52 uS at the centre.
+     - ``admittance`` at fast with the typical codes (-433 uS). A Q-code scan at fast, made by hand before the wire loads were added: every code from 2 up gave net negative conductance, code 0 gave 52 uS at the centre.
    * - S4
      - The DAC range ignores the loss branch's corner spread, so slow cannot be trimmed.
      - serious

@@ -18,20 +18,20 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 
 | Row | Limit | tt | slow (ss, 1.14 V, 85 C) | fast (ff, 1.26 V, -20 C) |
 |---|---|---|---|---|
-| gain (ac) | at least 35 dB | 38.5 dB | no value (kit model) | 30.8 dB |
-| bandwidth (ac) | at most 80 MHz | 53.4 MHz | no value (kit model) | 150.5 MHz |
-| reach | at most 10 MHz | 5.1 MHz | no value (kit model) | 6.1 MHz |
-| noise figure | at most 6 dB | 5.25 dB | no value (kit model) | 4.17 dB |
-| admittance, least Re(Y) 4 to 7 GHz | at least 0 | 148 uS | no value (kit model) | -449 uS |
-| kick decay in 30 ns | at least 20 dB | 43.9 dB | no value (kit model) | -0.01 dB (oscillates) |
-| power | at most 10 mW at tt | 8.65 mW | | |
-| function, tone gain from power-up | at least 35 dB | 38.2 dB | no value (kit model) | 62 dB (oscillates) |
+| gain (ac) | at least 35 dB | 37.2 dB | no value (kit model) | 31.2 dB |
+| bandwidth (ac) | at most 80 MHz | 62.0 MHz | no value (kit model) | 145.2 MHz |
+| reach | at most 10 MHz | 5.3 MHz | no value (kit model) | 5.8 MHz |
+| noise figure | at most 6 dB | 5.22 dB | no value (kit model) | 4.15 dB |
+| admittance, least Re(Y) 4 to 7 GHz | at least 0 | 172 uS | no value (kit model) | -433 uS |
+| kick decay in 30 ns | at least 20 dB | 50.9 dB | no value (kit model) | -0.01 dB (oscillates) |
+| power | at most 10 mW at tt | 8.40 mW | | |
+| function, tone gain from power-up | at least 35 dB | 37.0 dB | no value (kit model) | 61 dB (oscillates) |
 | p1db (model) | at least -45 dBm | model not built | | |
 | model agreement | at most 2 dB | model not built | | |
-| bandwidth stretch | at most 40 MHz | 53.4 MHz, missed | | 150.5 MHz |
-| S11 stretch, worst 5.15 to 5.35 GHz | at most -10 dB | -4.7 dB, missed | | -2.0 dB |
-| centre spread, 20 mismatch samples | sigma | 4.1 MHz | | |
-| bandwidth spread, 20 mismatch samples | sigma | 11.7 MHz | | |
+| bandwidth stretch | at most 40 MHz | 62.0 MHz, missed | no value (kit model) | 145.2 MHz, missed |
+| S11 stretch, worst 5.15 to 5.35 GHz | at most -10 dB | -4.8 dB, missed | no value (kit model) | -1.9 dB, missed |
+| centre spread, 20 mismatch samples | sigma | 4.0 MHz | | |
+| bandwidth spread, 20 mismatch samples | sigma | 11.4 MHz | | |
 
 "No value (kit model)" means the run fails: the kit's sg13_hv_svaricap well diode gives NaN in ngspice 45 from 60 C upwards (doc/design_review.rst, S-slow). At fast the typical codes leave the tank with net negative conductance, so it oscillates until that corner is trimmed. Every open row is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -43,9 +43,9 @@ The response above is from `make response` (schematic, tt, trimmed codes).
 
 | Corner | Q code | coarse code | vtune | result |
 |---|---|---|---|---|
-| tt | 11 | 4 | 0.7875 V | 5.2485 GHz, 53.4 MHz, 38.5 dB (`make trim`) |
-| slow | 11 | 4 | 0.7875 V | typical codes, not trimmed |
-| fast | 11 | 4 | 0.7875 V | typical codes, not trimmed |
+| tt | 10 | 5 | 0.6000 V | 5.2484 GHz, 62.0 MHz, 37.2 dB (`make trim`) |
+| slow | 10 | 5 | 0.6000 V | typical codes, not trimmed |
+| fast | 10 | 5 | 0.6000 V | typical codes, not trimmed |
 
 ## Sign-off
 
