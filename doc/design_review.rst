@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. The reviewers worked concrete cases by reading and arithmetic and reported only faults they could show. A second reading of the revised plan added cases S1 to S4. The table keeps every finding with the test or run that covers it as the project stands now. "Not yet run" means the covering run belongs to the corner work and has not been made.
+The plan was reviewed before any design work. The reviewers worked concrete cases by reading and arithmetic and reported only faults they could show. A second reading of the revised plan added cases S1 to S4. The table keeps every finding with the test or run that covers it as the project stands now. Figures are from ``signoff run signoff/qtank.toml`` on the schematic unless a row says that a run was made by hand. "Not yet run" means the covering run belongs to the corner work and has not been made.
 
 Severity: serious means a binding row fails at some corner as planned. Minor means margin is lost but no row fails on its own.
 

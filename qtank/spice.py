@@ -112,8 +112,8 @@ wrdata admittance.txt y
 class LnaSimulator:
     """The trim's view of the LNA: gain and tank admittance against frequency at given codes."""
 
-    def __init__(self, corner="tt", header=None, netlist=None, folder=None):
-        self.entry = globals()["corner"](corner)
+    def __init__(self, corner_name="tt", header=None, netlist=None, folder=None):
+        self.entry = corner(corner_name)
         self.vdd = float(self.entry["vdd"])
         self.header = header if header is not None else model_header(self.entry)
         self.netlist = netlist if netlist is not None else netlist_from_schematics()

@@ -245,7 +245,7 @@ def main(argv=None):
 
     from qtank.spice import LnaSimulator
 
-    sim = LnaSimulator(corner=args.corner)
+    sim = LnaSimulator(args.corner)
     try:
         result = trim(sim)
     except TrimError as error:

@@ -18,9 +18,9 @@ from the reference} 110 -60 0 1 0.2 0.2 {}
 T {PMOS diode for the replica
 and buffer legs} 1140 -250 0 0 0.2 0.2 {}
 T {degenerated copy of the
-reference, about 46 uA} 1140 -115 0 0 0.2 0.2 {}
+reference, about 50 uA} 1140 -115 0 0 0.2 0.2 {}
 T {sets the Widlar current} 1150 135 0 0 0.2 0.2 {}
-T {about 35 uA into the replica} 1840 -250 0 0 0.2 0.2 {}
+T {about 34 uA into the replica} 1840 -250 0 0 0.2 0.2 {}
 T {two fingers of the input device,
 ratio 25} 1840 -115 0 0 0.2 0.2 {}
 T {carries the DC drop of the

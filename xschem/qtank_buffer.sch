@@ -9,7 +9,7 @@ T {FOLLOWER P SIDE} 140 -280 0 0 0.3 0.3 {}
 T {FOLLOWER N SIDE} 840 -280 0 0 0.3 0.3 {}
 T {follower, small gate load
 on the tank} 340 -130 0 0 0.2 0.2 {}
-T {0.45 mA sink, stays on at -45 dBm
+T {0.43 mA sink, stays on at -45 dBm
 into the mixer load} 340 -20 0 0 0.2 0.2 {}
 T {0.1 V degeneration} 340 100 0 0 0.2 0.2 {}
 T {matched to XM7} 1040 -130 0 0 0.2 0.2 {}

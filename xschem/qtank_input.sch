@@ -12,8 +12,8 @@ T {cascode, small drain cap
 on the tank} 440 -130 0 0 0.2 0.2 {}
 T {0.88 mA gives gm near 11.5 mS
 at gm/Id 13} 440 0 0 0 0.2 0.2 {}
-T {20 kohm, large against the
-281 ohm input resistance} 90 -210 0 1 0.2 0.2 {}
+T {24 kohm, large against the
+input resistance at the match} 90 -210 0 1 0.2 0.2 {}
 T {tops up Cgs so that the 3 nH
 match resonates at 5.2 GHz} 140 140 0 0 0.2 0.2 {}
 T {matched to XM3} 1140 -130 0 0 0.2 0.2 {}

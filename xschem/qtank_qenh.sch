@@ -10,7 +10,7 @@ T {wire load estimate} 550 -420 0 0 0.2 0.2 {}
 T {wire load estimate} 750 -420 0 0 0.2 0.2 {}
 T {wire load estimate} 950 -420 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PAIR} 2400 -740 0 0 0.4 0.4 {}
-T {gm near 15 mS at 2.4 mA,
+T {gm near 16 mS at 2.4 mA,
 before degeneration} 2340 -625 0 0 0.2 0.2 {}
 T {matched to M5} 2750 -615 0 0 0.2 0.2 {}
 T {about 200 ohm

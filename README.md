@@ -79,4 +79,4 @@ One bench at one corner while designing: `make kick CORNER=fast` (any of ac, noi
 - The DAC has 14 always-on units of 0.1 mA a side plus 1, 2, 4 and 8 switched units, so the tail spans 1.4 to 2.9 mA a side instead of 0.5 to 2 times the typical current. The halved step keeps two codes inside the window at tt, and the range is the cost.
 - The rising-loss branch carries about 2.4 mS a side at tt instead of 1.8 mS, which keeps the least admittance near the centre at tt.
 - The input pair is 100 um wide at 0.88 mA a side with a gate-source cap_cmim, so that gm stays near 11 mS and the 3 nH match resonates near 5.2 GHz.
-- The buffer sinks 0.45 mA a side instead of 0.4 mA, so that it stays on at -45 dBm into the mixer load.
+- The buffer sinks about 0.43 mA a side instead of 0.4 mA, so that it stays on at -45 dBm into the mixer load.

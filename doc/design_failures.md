@@ -1,6 +1,6 @@
 # Design failures met on the way
 
-Each note gives what was seen, its cause and the fix. The figures come from ngspice runs of the schematic at tt unless a note says otherwise.
+Each note gives what was seen, its cause and the fix. The figures come from ngspice runs of the schematic at tt made by hand during the first sizing, unless a note names a make target or a bench.
 
 ## Tail mirrors in triode
 The first Q-enhancement tails were 2 um devices at 0.5 um length with a 0.22 V drop on their degeneration resistors. The pair's sources sit near 0.45 V, so only 0.17 V was left across the mirrors and they ran in triode. The negative conductance then followed the source voltage instead of the code, and the gain fell as the code rose.
