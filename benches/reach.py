@@ -33,16 +33,14 @@ def body(vdd, points, fstart, fstop):
     steps = [SWEEP_STEP.format(coarse=coarse, index=index, vtune=index * vdd / VTUNE_STEPS,
                                points=points, fstart=fstart, fstop=fstop)
              for coarse in range(8) for index in range(VTUNE_STEPS + 1)]
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", *steps]
-    return SOURCE + "\n.control\n" + "".join(line if line.endswith("\n") else line + "\n" for line in control) + ".endc\n.end\n"
+    return SOURCE + "\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n" + "".join(steps) + ".endc\n.end\n"
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    corner = os.environ["SIGNOFF_CORNER"]
-    sim = LnaSimulator(corner if corner in ("tt", "slow", "fast") else "tt", header=header, netlist=netlist, folder=folder)
+    sim = LnaSimulator(os.environ["SIGNOFF_CORNER"], header=header, netlist=netlist, folder=folder)
 
     fstart, fstop, step = SWEEP
     points = int(round((fstop - fstart) / step)) + 1
