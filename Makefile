@@ -10,7 +10,7 @@ CORNER ?= tt
 export PDK = ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup netlists trim response test pytest signoff clean \
+.PHONY: setup netlists trim response kit-defects test pytest signoff clean \
 	ac noise admittance kick power function reach varbank
 
 # SET-UP
@@ -29,12 +29,39 @@ build/xschem/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 
 # MAIN JOB
-# Trim at typical, then the AC response at the trimmed codes
-trim: setup netlists
-	$(PYTHON) -m qtank.trim --out spice/trim.spice
+# Trim every corner, then the AC response at the committed typical codes.
+# signoff sim also exits 1 when a row misses, as codes_differing does until the new table is written,
+# so a corner counts as trimmed by the trim.json that its bench leaves only on success.
+TRIM_CONFIG ?= signoff/qtank.toml
+TRIM_RUNS ?= build/signoff/qtank.sim.trim/spec/trim
+TRIM_CORNERS ?= tt slow fast
+TRIM_TABLE ?= spice/trim.spice
 
-response: trim
-	$(PYTHON) -m qtank.plot --out doc/ac_response.png
+trim: setup netlists
+	rm -rf build/trim
+	mkdir -p build/trim
+	failed=""; for corner in $(TRIM_CORNERS); do \
+		signoff sim $(TRIM_CONFIG) trim --corner $$corner; \
+		cp $(TRIM_RUNS)/$$corner/command.log build/trim/$$corner.log; \
+		cp $(TRIM_RUNS)/$$corner/trim.json build/trim/$$corner.json || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "trim: no codes at$$failed, see build/trim/*.log"; exit 1; fi
+	$(PYTHON) -m qtank.trim $(TRIM_CORNERS:%=build/trim/%.json) --out $(TRIM_TABLE) \
+		$(if $(filter-out $(TRIM_CORNERS),tt slow fast),--keep)
+
+response: setup netlists
+	signoff sim signoff/qtank.toml ac --corner tt --samples 0
+	$(PYTHON) -m qtank.plot build/signoff/qtank.sim.ac/spec/ac/tt/ac.txt --out doc/ac_response.png
+
+# KIT DEFECTS
+# A lone sg13_hv_svaricap at tt, outside CI, through a configuration that adds one bench to the project's
+KIT_DEFECTS = build/kit-defects/kit_defects.toml
+
+kit-defects: setup netlists
+	mkdir -p build/kit-defects
+	printf '%s\n' 'include = "signoff/qtank.toml"' 'name = "qtank-kit-defects"' '[[bench]]' \
+		'name = "kit_defects"' 'cell = []' 'command = "PYTHONPATH=. python3 benches/kit_defects.py"' > $(KIT_DEFECTS)
+	signoff sim $(KIT_DEFECTS) kit_defects --corner tt
 
 # TESTS
 # The Python tests, then signoff on every configuration

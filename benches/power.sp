@@ -1,4 +1,4 @@
-* power: supply power at the trimmed codes from an idle transient after power-up
+* power: supply power at the trimmed codes once the bias has settled after power-up
 
 .include lna_fixture.spice
 
@@ -7,20 +7,40 @@ vs sp sn dc 0
 rs_p rf_p sp 25
 rs_n sn rf_n 25
 
-.control
-save i(vdd) v(vdd) v(xdut.cs) v(xdut.xcore.xqenh.s_p) v(xdut.xcore.xqenh.a0p) v(xdut.xcore.xqenh.a4p) v(xdut.xcore.xqenh.r0p) v(xdut.xcore.xinput.x_p) v(out_p) v(xdut.xcore.xbuffer.r9)
-tran 10p 40n 0 10p uic
-let supply_power = -v(vdd)*i(vdd)
-meas tran power_avg avg supply_power from=30n to=40n
-let power_mw = power_avg*1e3
+.option method=trap
 
-* branch currents and tail headroom at the end of the run
-meas tran cs_volts find v(xdut.cs) at=40n
-let input_ma = cs_volts/(2*3.141592653589793*5.25e9*1n/10)*1e3
-meas tran tail_source find v(xdut.xcore.xqenh.s_p) at=40n
-meas tran tail_drain_always_on find v(xdut.xcore.xqenh.a0p) at=40n
-let tail_vds_v = tail_source - tail_drain_always_on
-meas tran cascode_source find v(xdut.xcore.xinput.x_p) at=40n
-meas tran buffer_out find v(out_p) at=40n
-print power_mw input_ma tail_vds_v
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* settled bias
+op
+let vb_in = v(xdut.xcore.vb_in)
+let vb_cas = v(xdut.xcore.vb_cas)
+let vb_tail = v(xdut.xcore.vb_tail)
+let vb_var = v(xdut.xcore.vb_var)
+let vb_buf = v(xdut.xcore.vb_buf)
+let g0p = v(xdut.xcore.xvarbank.g0p)
+let g1p = v(xdut.xcore.xvarbank.g1p)
+let g2p = v(xdut.xcore.xvarbank.g2p)
+let gfp = v(xdut.xcore.xvarbank.gfp)
+print vb_in vb_cas vb_tail vb_var vb_buf g0p g1p g2p gfp > bias_op.txt
+
+* power-up
+save v(vdd) i(vdd) v(xdut.xcore.vb_in) v(xdut.xcore.vb_cas) v(xdut.xcore.vb_tail) v(xdut.xcore.vb_var) v(xdut.xcore.vb_buf) v(xdut.xcore.xvarbank.g0p) v(xdut.xcore.xvarbank.g1p) v(xdut.xcore.xvarbank.g2p) v(xdut.xcore.xvarbank.gfp)
+tran 2p 120n 0 2p uic
+let supply_v = v(vdd)
+let supply_i = i(vdd)
+wrdata power.txt supply_v supply_i
+let vb_in = v(xdut.xcore.vb_in)
+let vb_cas = v(xdut.xcore.vb_cas)
+let vb_tail = v(xdut.xcore.vb_tail)
+let vb_var = v(xdut.xcore.vb_var)
+let vb_buf = v(xdut.xcore.vb_buf)
+let g0p = v(xdut.xcore.xvarbank.g0p)
+let g1p = v(xdut.xcore.xvarbank.g1p)
+let g2p = v(xdut.xcore.xvarbank.g2p)
+let gfp = v(xdut.xcore.xvarbank.gfp)
+wrdata bias.txt vb_in vb_cas vb_tail vb_var vb_buf g0p g1p g2p gfp
 .endc

@@ -1,68 +1,85 @@
 """reach: largest distance from a target centre in 5.15 to 5.35 GHz to the nearest reachable centre."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from qtank.measure import peak
-from qtank.spice import LnaSimulator, run
-from qtank.waveform import read_table
+from qtank import spice
+from qtank.measure import MeasureError, peak, value_at
+from qtank.trim import COARSE_CODES, Q_CODES, Sweep, attempts_for, format_table, measure_many, pick_q
 
 TARGETS = np.arange(5.15e9, 5.35e9 + 0.5e6, 1e6)
 SWEEP = (4.8e9, 5.8e9, 2e6)
 VTUNE_STEPS = 16
 
-SOURCE = """
-vs sp sn dc 0 ac 1
-rs_p rf_p sp 25
-rs_n sn rf_n 25
-"""
 
-SWEEP_STEP = """alterparam code_c = {coarse}
-alterparam code_vtune = {vtune:.6f}
-reset
-ac lin {points} {fstart} {fstop}
-let h = v(tank_p,tank_n)
-wrdata reach_{coarse}_{index}.txt h
-"""
+def choose_q_codes(sim):
+    """The trim's Q code for each coarse code at mid vtune, None where no code qualifies."""
+    middle = sim.vdd / 2
+    points = [(q, c, middle) for c in COARSE_CODES for q in Q_CODES]
+    attempts = attempts_for("reach q", points, measure_many(sim, points))
+    chosen = {c: pick_q([attempt for attempt in attempts if attempt.c == c]) for c in COARSE_CODES}
+    return chosen, attempts
 
 
-def body(vdd, points, fstart, fstop):
-    steps = [SWEEP_STEP.format(coarse=coarse, index=index, vtune=index * vdd / VTUNE_STEPS,
-                               points=points, fstart=fstart, fstop=fstop)
-             for coarse in range(8) for index in range(VTUNE_STEPS + 1)]
-    return SOURCE + "\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n" + "".join(steps) + ".endc\n.end\n"
+def centres(sim, chosen):
+    """(c, vtune, fc, g_centre, inside sweep) for every vtune step of each coarse code with a Q code."""
+    requests = [Sweep(pick.q, c, index * sim.vdd / VTUNE_STEPS, *SWEEP, True)
+                for c, pick in chosen.items() if pick is not None for index in range(VTUNE_STEPS + 1)]
+    rows = []
+    for request, (f, h, y) in zip(requests, sim.sweep(requests)):
+        found = peak(f, h)
+        inside = f[0] < found.fc_hz < f[-1]
+        rows.append((request.c, request.vtune, found.fc_hz, value_at(f, y, found.fc_hz).real, inside))
+    return rows
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    sim = LnaSimulator(os.environ["SIGNOFF_CORNER"], header=header, netlist=netlist, folder=folder)
+    sim = spice.LnaSimulator.from_environment()
+    folder = sim.folder
+    chosen, attempts = choose_q_codes(sim)
+    (folder / "reach_q_table.txt").write_text(format_table(attempts) + "\n")
+    try:
+        rows = centres(sim, chosen)
+    except MeasureError as error:
+        print(f"reach failed: a vtune step cannot be measured: {error}")
+        return 1
 
-    fstart, fstop, step = SWEEP
-    points = int(round((fstop - fstart) / step)) + 1
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    run(sim.deck(body(vdd, points, fstart, fstop)), folder)
+    reachable = []
+    refused = 0
+    outside = 0
+    for c in COARSE_CODES:
+        pick = chosen[c]
+        if pick is None:
+            print(f"coarse {c}: no Q code qualifies at {sim.vdd / 2:.4f} V (reach_q_table.txt), no centres")
+            continue
+        mine = [row for row in rows if row[0] == c]
+        good = [fc for _, _, fc, g, inside in mine if g > 0 and inside]
+        refused += sum(1 for _, _, _, g, inside in mine if inside and not g > 0)
+        outside += sum(1 for *_, inside in mine if not inside)
+        reachable += good
+        span = f"centres {min(good) / 1e6:.1f} to {max(good) / 1e6:.1f} MHz" if good else "no centres"
+        print(f"coarse {c}: Q code {pick.q} ({pick.bw_hz / 1e6:.1f} MHz at {sim.vdd / 2:.4f} V), {span}, "
+              f"{len(mine) - len(good)} of {len(mine)} refused")
+    print(f"note: {refused} points refused for net negative conductance at the centre, "
+          f"{outside} for a centre outside {SWEEP[0] / 1e9:.1f} to {SWEEP[1] / 1e9:.1f} GHz")
 
-    centres = []
-    for coarse in range(8):
-        row = []
-        for index in range(VTUNE_STEPS + 1):
-            f, vectors = read_table(folder / f"reach_{coarse}_{index}.txt", ["h"], min_rows=points)
-            row.append(peak(f, vectors["h"]).fc_hz)
-        centres.append(row)
-        print(f"coarse {coarse}: {row[0] / 1e6:.1f} to {row[-1] / 1e6:.1f} MHz")
-    reachable = np.array(centres).ravel()
-
+    if all(pick is None for pick in chosen.values()):
+        print("reach failed: no Q code qualifies at any coarse code, see reach_q_table.txt")
+        return 1
+    if not reachable:
+        print("reach failed: no centre is reachable")
+        return 1
+    reachable = np.array(reachable)
     gaps = np.min(np.abs(TARGETS[:, None] - reachable[None, :]), axis=1)
     worst = int(np.argmax(gaps))
     print(f"gap_mhz = {gaps[worst] / 1e6:.4f}")
     print(f"gap_target_mhz = {TARGETS[worst] / 1e6:.1f}")
     print(f"range_low_mhz = {reachable.min() / 1e6:.2f}")
     print(f"range_high_mhz = {reachable.max() / 1e6:.2f}")
+    print(f"reachable_points = {len(reachable)}")
+    print(f"refused_points = {refused + outside}")
+    print(f"coarse_without_q = {sum(pick is None for pick in chosen.values())}")
     return 0
 
 

@@ -16,6 +16,13 @@ BAND_TOLERANCE = 1e-9  # relative, so a sweep ending at 6.999999999999e9 still c
 
 
 @dataclass(frozen=True)
+class Ring:
+    first_peak: float  # first envelope peak after the start
+    first_peak_time: float
+    decay_db: float  # from a log-linear fit to every envelope peak in the span
+
+
+@dataclass(frozen=True)
 class Peak:
     gain_db: float
     fc_hz: float
@@ -164,6 +171,10 @@ def min_conductance(f, y, band=(4e9, 7e9)):
 # TIME DOMAIN
 
 def pulse_end(t, i):
+    return pulse_edges(t, i)[1]
+
+
+def pulse_edges(t, i):
     t, i = _time_axis(t, i)
     i = np.real(i)
     base = i[0]
@@ -186,11 +197,18 @@ def pulse_end(t, i):
     if rises.size > 1:
         raise MeasureError(f"{rises.size} pulses found, expected one")
 
-    k = falls[0]
+    return _half_crossing(t, level, rises[0]), _half_crossing(t, level, falls[0])
+
+
+def _half_crossing(t, level, k):
     return float(t[k] + (0.5 - level[k]) / (level[k + 1] - level[k]) * (t[k + 1] - t[k]))
 
 
 def envelope_decay_db(t, v, start, span=30e-9):
+    return ring(t, v, start, span).decay_db
+
+
+def ring(t, v, start, span=30e-9):
     t, v = _time_axis(t, v)
     stop = start + span
     if not span > 0:
@@ -214,7 +232,7 @@ def envelope_decay_db(t, v, start, span=30e-9):
         raise MeasureError(f"{len(times)} envelope peaks in the interval, need {MIN_PEAKS}")
 
     slope, _ = np.polyfit(np.array(times) - start, np.log(amplitudes), 1)
-    return float(-20 * slope * span / math.log(10))
+    return Ring(float(amplitudes[0]), float(times[0]), float(-20 * slope * span / math.log(10)))
 
 
 def tone_amplitude(t, v, freq, t0, t1):
@@ -247,6 +265,28 @@ def tone_amplitude(t, v, freq, t0, t1):
     basis = np.column_stack((np.ones_like(grid), np.cos(phase), np.sin(phase)))
     (_, a, b), *_ = np.linalg.lstsq(basis, resampled, rcond=None)
     return float(math.hypot(a, b))
+
+
+def mean_over(t, v, t0, t1):
+    t, v = _time_axis(t, v, min_points=2)
+    v = np.real(v)
+    if not t0 < t1:
+        raise MeasureError("empty window")
+    if t[0] > t0 or t[-1] < t1:
+        raise MeasureError(
+            f"data spans {t[0]:.6g} to {t[-1]:.6g} s and does not cover {t0:.6g} to {t1:.6g} s")
+    inside = (t > t0) & (t < t1)
+    window_t = np.concatenate(([t0], t[inside], [t1]))
+    window_v = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    area = np.sum(np.diff(window_t) * (window_v[1:] + window_v[:-1]) / 2)
+    return float(area / (t1 - t0))
+
+
+def settling_pct(t, v, settled, scale, t0, t1):
+    """Distance of the mean over t0 to t1 from the settled value, in percent of scale."""
+    if not math.isfinite(settled) or not math.isfinite(scale) or scale == 0:
+        raise MeasureError(f"settled value {settled!r} or scale {scale!r} is not usable")
+    return 100 * abs(mean_over(t, v, t0, t1) - settled) / abs(scale)
 
 
 # CORNERS

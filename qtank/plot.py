@@ -1,7 +1,6 @@
-"""AC response of the LNA at the trimmed typical codes, as a PNG for the datasheet."""
+"""AC response of the LNA from the ac bench's run at the typical corner, as a PNG for the datasheet."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,30 +11,22 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from qtank.measure import peak
-from qtank.spice import ROOT, LnaSimulator
+from qtank.trim import TABLE, read_codes
+from qtank.waveform import read_table
 
-
-def typical_codes(path):
-    """The tt entries (the last branch) of the generated trim table."""
-    text = Path(path).read_text()
-    codes = {}
-    for name in ("q", "c", "vtune"):
-        match = re.search(rf"^\.param trim_{name} = \{{.*: *([0-9.]+)\}}$", text, re.M)
-        if not match:
-            raise SystemExit(f"{path}: no tt entry for trim_{name}")
-        codes[name] = float(match[1])
-    return int(codes["q"]), int(codes["c"]), codes["vtune"]
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qtank.plot")
-    parser.add_argument("--trim", type=Path, default=ROOT / "spice" / "trim.spice")
+    parser.add_argument("ac", type=Path, help="ac.txt of the ac bench at tt")
+    parser.add_argument("--trim", type=Path, default=TABLE)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "ac_response.png")
     args = parser.parse_args(argv)
 
-    q, c, vtune = typical_codes(args.trim)
-    sim = LnaSimulator("tt")
-    f, h, _ = sim.simulate(q, c, vtune, 4.9e9, 5.6e9, 1e6)
+    q, c, vtune = read_codes(args.trim)[0]
+    f, vectors = read_table(args.ac, ["h"], min_rows=100)
+    h = vectors["h"]
     result = peak(f, h)
     gain = 20 * np.log10(np.abs(h))
 
@@ -52,7 +43,8 @@ def main(argv=None):
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
-    print(f"gain {result.gain_db:.2f} dB, fc {result.fc_hz / 1e9:.4f} GHz, bw {result.bw_hz / 1e6:.1f} MHz, written to {args.out}")
+    print(f"gain {result.gain_db:.2f} dB, fc {result.fc_hz / 1e9:.4f} GHz, bw {result.bw_hz / 1e6:.1f} MHz, "
+          f"written to {args.out}")
     return 0
 
 

@@ -1,9 +1,8 @@
-"""ngspice runs of the whole LNA outside signoff, for trim and the command benches."""
+"""ngspice runs of the whole LNA for the command benches, on the header and netlist that signoff gives."""
 
 import os
+import re
 import subprocess
-import tempfile
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,127 +10,121 @@ import numpy as np
 from qtank.waveform import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "qtank.limits.toml"
-CELLS = ["qtank_input", "qtank_qenh", "qtank_varbank", "qtank_bias", "qtank_buffer"]
-MODEL_DIR = "ihp-sg13g2/libs.tech/ngspice/models"
-PASSIVE = {None: "typ", "typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+FIXTURE = ROOT / "benches" / "lna_fixture.spice"
+CORRECTED_VARACTOR = ROOT / "spice" / "svaricap_corrected.lib"
+
+# code drivers of the fixture, least significant bit first
+Q_SOURCES = ("vq0", "vq1", "vq2", "vq3")
+COARSE_SOURCES = ("vc0", "vc1", "vc2")
+VTUNE_SOURCE = "vvt"
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-# CORNERS
-
-def corner(name):
-    """A locked corner as a dict with process, vdd, temp, res, cap and params."""
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
-    for entry in corners:
-        if entry["name"] == name:
-            return entry
-    raise SimulationError(f"no corner {name} in {LIMITS}")
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this as a signoff command bench")
+    return value
 
 
-def model_header(entry):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SimulationError("PDK_ROOT is not set")
-    models = Path(pdk) / MODEL_DIR
-    process = entry["process"]
-    lines = [
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{PASSIVE[entry.get('res')]}",
-        f".lib {models}/cornerCAP.lib cap_{PASSIVE[entry.get('cap')]}",
-        f".temp {entry['temp']}",
-        f".param vdd={entry['vdd']}",
-    ]
-    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
-    return "\n".join(lines)
-
-
-def spiceinit():
-    osdi = sorted((Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]) + "\n"
-
-
-def netlist_from_schematics():
-    parts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.exists():
-            raise SimulationError(f"{path} is missing: run make netlists first")
-        parts.append(path.read_text())
-    return "\n".join(parts)
-
-
-def run(deck, folder):
+def run(deck, folder, name="run"):
     """Run one deck in folder. Any ngspice error is fatal."""
+    # The OSDI models and the thread count come from signoff's .spiceinit.
+    environment("SPICE_USERINIT_DIR")
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
     if done.returncode != 0 or errors:
-        raise SimulationError(f"ngspice failed in {folder}: {errors[:2] or done.returncode}")
+        raise SimulationError(f"ngspice failed in {folder / name}.sp: {errors[:2] or done.returncode}")
     return log
 
 
-# SMALL-SIGNAL RUNS OF THE LNA
+# SMALL-SIGNAL SWEEPS OF THE LNA
 
-AC_BODY = """
-* source at rest for the admittance run, driven for the gain run
+SOURCES = """
+* source driven for the gain runs, at rest for the admittance runs
 vs sp sn dc 0 ac 1
 rs_p rf_p sp 25
 rs_n sn rf_n 25
 iinject tank_n tank_p dc 0 ac 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-alterparam code_q={q}
-alterparam code_c={c}
-alterparam code_vtune={vtune}
-reset
-ac lin {points} {fstart} {fstop}
-let h = v(tank_p,tank_n)
-wrdata gain.txt h
-alter vs acmag=0
-alter iinject acmag=1
-ac lin {points} {fstart} {fstop}
-let y = 1/v(tank_p,tank_n)
-wrdata admittance.txt y
-.endc
-.end
 """
 
 
 class LnaSimulator:
-    """The trim's view of the LNA: gain and tank admittance against frequency at given codes."""
+    """Gain and tank admittance of the LNA against frequency, at given codes."""
 
-    def __init__(self, corner_name="tt", header=None, netlist=None, folder=None):
-        self.entry = corner(corner_name)
-        self.vdd = float(self.entry["vdd"])
-        self.header = header if header is not None else model_header(self.entry)
-        self.netlist = netlist if netlist is not None else netlist_from_schematics()
-        self.folder = Path(folder or tempfile.mkdtemp(prefix="qtank_trim_"))
-        self.runs = 0
+    def __init__(self, header, netlist, folder, vdd, first=()):
+        self.includes = [Path(path) for path in (*first, header, netlist)]
+        self.folder = Path(folder)
+        self.vdd = float(vdd)
+        self.batches = 0
 
-    def deck(self, body):
-        fixture = ROOT / "benches" / "lna_fixture.spice"
-        return "\n".join([f"* qtank_lna at {self.entry['name']}", self.header, self.netlist,
-                          f".include {fixture}", body])
+    @classmethod
+    def from_environment(cls, first=(), folder=None):
+        return cls(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                   folder or environment("SIGNOFF_DIR"), environment("SIGNOFF_VDD"), first)
 
-    def simulate(self, q, c, vtune, fstart, fstop, step):
-        points = int(round((fstop - fstart) / step)) + 1
-        body = AC_BODY.format(q=q, c=c, vtune=f"{vtune:.6f}", points=points, fstart=fstart, fstop=fstop)
-        self.runs += 1
-        run(self.deck(body), self.folder)
-        f, gain = read_table(self.folder / "gain.txt", ["h"], min_rows=points)
-        f_y, admittance = read_table(self.folder / "admittance.txt", ["y"], min_rows=points)
-        if len(f) != len(f_y) or not np.allclose(f, f_y):
-            raise SimulationError("the gain and admittance runs have different frequency points")
-        return f, gain["h"], admittance["y"]
+    def deck(self, body, title="qtank_lna"):
+        # The first include wins: ngspice keeps the first definition of a subcircuit.
+        lines = [f"* {title}", *(f".include {path}" for path in self.includes), f".include {FIXTURE}", body]
+        return "\n".join(lines)
+
+    def codes(self, q, c, vtune):
+        """alter lines that set the code drivers, so no reset is needed between points."""
+        lines = []
+        for code, sources in ((q, Q_SOURCES), (c, COARSE_SOURCES)):
+            lines += [f"alter {source} dc={(int(code) >> bit & 1) * self.vdd:.6g}" for bit, source in enumerate(sources)]
+        lines.append(f"alter {VTUNE_SOURCE} dc={float(vtune):.6f}")
+        return lines
+
+    def sweep(self, requests):
+        """One ngspice session for a list of requests (q, c, vtune, start, stop, step, admittance).
+
+        Returns (f, h, y) for each, with y None where no admittance was asked for.
+        """
+        requests = list(requests)
+        if not requests:
+            return []
+        for stale in [*self.folder.glob("gain_*.txt"), *self.folder.glob("admittance_*.txt")]:
+            stale.unlink()
+
+        # The codes are set on the driver sources with alter, because alterparam needs a reset, which
+        # costs more than the sweep itself. Direct Newton fails on every operating point of this
+        # circuit and wastes its iterations before gmin stepping, so noopiter starts with gmin stepping.
+        control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                   "option noopiter", "save tank_p tank_n"]
+        for index, request in enumerate(requests):
+            analysis = f"ac lin {points(request)} {request.start:.9g} {request.stop:.9g}"
+            control += self.codes(request.q, request.c, request.vtune)
+            control += ["alter vs acmag=1", "alter iinject acmag=0", analysis,
+                        "let h = v(tank_p,tank_n)", f"wrdata gain_{index}.txt h", "destroy all"]
+            if request.admittance:
+                control += ["alter vs acmag=0", "alter iinject acmag=1", analysis,
+                            "let y = 1/v(tank_p,tank_n)", f"wrdata admittance_{index}.txt y", "destroy all"]
+        control += [".endc", ".end", ""]
+
+        self.batches += 1
+        run(self.deck(SOURCES + "\n".join(control), f"qtank_lna, {len(requests)} sweeps"), self.folder, "sweep")
+
+        results = []
+        for index, request in enumerate(requests):
+            count = points(request)
+            f, gain = read_table(self.folder / f"gain_{index}.txt", ["h"], min_rows=count)
+            admittance = None
+            if request.admittance:
+                f_y, vectors = read_table(self.folder / f"admittance_{index}.txt", ["y"], min_rows=count)
+                if len(f) != len(f_y) or not np.allclose(f, f_y):
+                    raise SimulationError("the gain and admittance runs have different frequency points")
+                admittance = vectors["y"]
+            results.append((f, gain["h"], admittance))
+        return results
+
+
+def points(request):
+    return int(round((request.stop - request.start) / request.step)) + 1

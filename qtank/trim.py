@@ -1,7 +1,9 @@
 import argparse
+import json
 import math
+import re
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from qtank.measure import MeasureError, peak, value_at
@@ -25,12 +27,26 @@ FINE_SPAN_MIN = 150e6  # half span of the fine sweep
 MAX_BISECTIONS = 24
 
 CORNER_NAMES = {0: "tt", 1: "slow", 2: "fast"}
+TABLE = Path(__file__).resolve().parent.parent / "spice" / "trim.spice"
+RESULT_FILE = "trim.json"
 
 
 class TrimError(RuntimeError):
     def __init__(self, message, table=()):
         self.table = tuple(table)
+        self.message = message
         super().__init__(f"{message}\n{format_table(self.table)}")
+
+
+@dataclass(frozen=True)
+class Sweep:
+    q: int
+    c: int
+    vtune: float
+    start: float
+    stop: float
+    step: float
+    admittance: bool
 
 
 @dataclass(frozen=True)
@@ -43,6 +59,11 @@ class Candidate:
     bw_hz: float
     g_centre_s: float
     wider_than_sweep: bool
+
+    @property
+    def signed_bw_hz(self):
+        """Bandwidth with the sign of the tank conductance, so a step across zero adds up."""
+        return self.bw_hz if self.g_centre_s > 0 else -self.bw_hz
 
 
 @dataclass(frozen=True)
@@ -67,22 +88,54 @@ class TrimResult:
 
 # MEASUREMENT
 
-def measure(sim, q, c, vtune):
-    f, h, _ = sim.simulate(q, c, vtune, SWEEP_RANGE[0], SWEEP_RANGE[1], COARSE_STEP)
-    coarse = peak(f, h)
-
+def fine_span(coarse):
     if coarse.wider_than_sweep:
-        start, stop = SWEEP_RANGE
-    else:
-        half_span = max(FINE_SPAN_BW_FACTOR * coarse.bw_hz, FINE_SPAN_MIN)
-        start = max(SWEEP_RANGE[0], math.floor((coarse.fc_hz - half_span) / FINE_STEP) * FINE_STEP)
-        stop = min(SWEEP_RANGE[1], math.ceil((coarse.fc_hz + half_span) / FINE_STEP) * FINE_STEP)
-    f, h, y = sim.simulate(q, c, vtune, start, stop, FINE_STEP)
-    fine = peak(f, h)
-    g_centre = value_at(f, y, fine.fc_hz).real
+        return SWEEP_RANGE
+    half_span = max(FINE_SPAN_BW_FACTOR * coarse.bw_hz, FINE_SPAN_MIN)
+    start = max(SWEEP_RANGE[0], math.floor((coarse.fc_hz - half_span) / FINE_STEP) * FINE_STEP)
+    stop = min(SWEEP_RANGE[1], math.ceil((coarse.fc_hz + half_span) / FINE_STEP) * FINE_STEP)
+    return start, stop
 
-    return Candidate(q, c, float(vtune), fine.gain_db, fine.fc_hz, fine.bw_hz, float(g_centre),
-                     fine.wider_than_sweep)
+
+def measure_many(sim, points):
+    """Candidates for (q, c, vtune) points, a MeasureError in place of each one that cannot be read.
+
+    Every point gets a coarse sweep, then a fine sweep around its peak, in two ngspice sessions.
+    """
+    points = [(int(q), int(c), float(vtune)) for q, c, vtune in points]
+    results = [None] * len(points)
+    coarse = sim.sweep([Sweep(q, c, vtune, *SWEEP_RANGE, COARSE_STEP, False) for q, c, vtune in points])
+
+    fine_requests = []
+    for index, ((q, c, vtune), (f, h, _)) in enumerate(zip(points, coarse)):
+        try:
+            start, stop = fine_span(peak(f, h))
+        except MeasureError as error:
+            results[index] = error
+            continue
+        fine_requests.append((index, Sweep(q, c, vtune, start, stop, FINE_STEP, True)))
+
+    fine = sim.sweep([request for _, request in fine_requests])
+    for (index, request), (f, h, y) in zip(fine_requests, fine):
+        try:
+            results[index] = candidate_from(request, f, h, y)
+        except MeasureError as error:
+            results[index] = error
+    return results
+
+
+def candidate_from(request, f, h, y):
+    found = peak(f, h)
+    g_centre = value_at(f, y, found.fc_hz).real
+    return Candidate(request.q, request.c, float(request.vtune), found.gain_db, found.fc_hz, found.bw_hz,
+                     float(g_centre), found.wider_than_sweep)
+
+
+def measure(sim, q, c, vtune):
+    result = measure_many(sim, [(q, c, vtune)])[0]
+    if isinstance(result, MeasureError):
+        raise result
+    return result
 
 
 def qualifies(candidate):
@@ -102,6 +155,28 @@ def qualifies(candidate):
     return True, "ok"
 
 
+def pick_q(attempts):
+    """The qualifying candidate whose bandwidth is nearest the target, or None."""
+    good = [attempt.candidate for attempt in attempts if attempt.ok]
+    return min(good, key=lambda candidate: abs(candidate.bw_hz - TARGET_BW), default=None)
+
+
+def pick_coarse(attempts):
+    good = [attempt.candidate for attempt in attempts if attempt.ok]
+    return min(good, key=lambda candidate: abs(candidate.fc_hz - TARGET_FC), default=None)
+
+
+def attempts_for(step, points, results):
+    attempts = []
+    for (q, c, vtune), result in zip(points, results):
+        if isinstance(result, MeasureError):
+            attempts.append(Attempt(step, q, c, float(vtune), None, False, f"not measurable: {result}"))
+        else:
+            ok, reason = qualifies(result)
+            attempts.append(Attempt(step, q, c, float(vtune), result, ok, reason))
+    return attempts
+
+
 # SEARCH
 
 class _Search:
@@ -113,35 +188,42 @@ class _Search:
     def fail(self, message):
         raise TrimError(message, self.tried)
 
+    def run_many(self, step, points):
+        attempts = attempts_for(step, points, measure_many(self.sim, points))
+        for attempt in attempts:
+            self.tried.append(attempt)
+            self.log(format_row(attempt))
+        return attempts
+
     def run(self, step, q, c, vtune):
-        try:
-            candidate = measure(self.sim, q, c, vtune)
-        except MeasureError as error:
-            candidate = None
-            ok, reason = False, f"not measurable: {error}"
-        else:
-            ok, reason = qualifies(candidate)
-        attempt = Attempt(step, q, c, float(vtune), candidate, ok, reason)
-        self.tried.append(attempt)
-        self.log(format_row(attempt))
-        return attempt
+        return self.run_many(step, [(q, c, vtune)])[0]
 
     def choose_q(self, c, vtune, step):
-        attempts = [self.run(step, q, c, vtune) for q in Q_CODES]
-        good = [attempt.candidate for attempt in attempts if attempt.ok]
-        if not good:
+        chosen = pick_q(self.run_many(step, [(q, c, vtune) for q in Q_CODES]))
+        if chosen is None:
             self.fail(f"no Q code qualifies at coarse code {c}, vtune {vtune:.4f} V")
-        return min(good, key=lambda candidate: abs(candidate.bw_hz - TARGET_BW)).q
+        return chosen.q
 
-    def choose_coarse(self, q, vtune):
-        attempts = [self.run("coarse", q, c, vtune) for c in COARSE_CODES]
-        good = [attempt.candidate for attempt in attempts if attempt.ok]
-        if not good:
-            self.fail(f"no coarse code qualifies at Q code {q}, vtune {vtune:.4f} V")
-        return min(good, key=lambda candidate: abs(candidate.fc_hz - TARGET_FC)).c
+    def choose_coarse(self, q):
+        # The coarse code whose vtune range brackets the target nearest its middle. The
+        # bandwidth window is checked after the Q code is chosen again at the tuned point.
+        points = [(q, c, vtune) for c in COARSE_CODES for vtune in (0.0, self.sim.vdd)]
+        attempts = self.run_many("coarse", points)
+        best = None
+        for low, high in zip(attempts[0::2], attempts[1::2]):
+            if low.candidate is None or high.candidate is None:
+                continue
+            bottom, top = sorted((low.candidate.fc_hz, high.candidate.fc_hz))
+            if bottom - FC_TOLERANCE <= TARGET_FC <= top + FC_TOLERANCE:
+                offset = abs(TARGET_FC - (bottom + top) / 2)
+                if best is None or offset < best[0]:
+                    best = (offset, low.c)
+        if best is None:
+            self.fail(f"no coarse code brackets {TARGET_FC / 1e9:.4f} GHz at Q code {q}")
+        return best[1]
 
     def tune(self, q, c, step):
-        ends = [self.run(step, q, c, vtune) for vtune in (0.0, self.sim.vdd)]
+        ends = self.run_many(step, [(q, c, 0.0), (q, c, self.sim.vdd)])
         if any(attempt.candidate is None for attempt in ends):
             self.fail(f"cannot measure the ends of the vtune range at Q code {q}, coarse code {c}")
         low, high = (attempt.candidate for attempt in ends)
@@ -175,20 +257,108 @@ def trim(sim, log=print):
     middle = sim.vdd / 2
 
     q = search.choose_q(START_COARSE, middle, "q")
-    c = search.choose_coarse(q, middle)
+    c = search.choose_coarse(q)
     final = search.tune(q, c, "vtune")
 
-    # The bandwidth moves with the tank capacitance, so check again where we ended.
+    # The bandwidth moves with the tank capacitance, so the Q code is chosen again where we ended.
+    again = search.choose_q(c, final.vtune, "q again")
+    if again != q:
+        log(f"Q code {again} is nearer {TARGET_BW / 1e6:.0f} MHz at the tuned point, choosing the Q code again")
+        q = again
+        final = search.tune(q, c, "vtune again")
     ok, reason = qualifies(final)
     if not ok:
-        log(f"final point fails ({reason}), choosing the Q code again")
-        q = search.choose_q(c, final.vtune, "q again")
-        final = search.tune(q, c, "vtune again")
-        ok, reason = qualifies(final)
-        if not ok:
-            search.fail(f"final point q={q} c={c} vtune={final.vtune:.4f} V fails: {reason}")
+        search.fail(f"final point q={q} c={c} vtune={final.vtune:.4f} V fails: {reason}")
 
     return TrimResult(q, c, final.vtune, final, tuple(search.tried))
+
+
+# FIGURES OF A TRIMMED CORNER
+
+def spare_codes(q):
+    return q - Q_CODES[0], Q_CODES[-1] - q
+
+
+def bandwidth_step(result, neighbours):
+    """Largest bandwidth change from the trimmed Q code to a neighbour, and notes on it.
+
+    A neighbour with net negative conductance counts with a negative bandwidth, because its
+    conductance lies that far on the other side of zero. One wider than the sweep gives the
+    sweep span, which is then a lower bound.
+    """
+    notes = []
+    steps = []
+    for neighbour in neighbours:
+        if isinstance(neighbour, MeasureError):
+            raise TrimError(f"the neighbouring Q code cannot be measured: {neighbour}", result.table)
+        if neighbour.wider_than_sweep:
+            notes.append(f"Q code {neighbour.q} is wider than the sweep, so step_mhz is a lower bound")
+            steps.append(SWEEP_RANGE[1] - SWEEP_RANGE[0])
+        else:
+            steps.append(abs(neighbour.signed_bw_hz - result.candidate.signed_bw_hz))
+    if not steps:
+        raise TrimError("the trimmed Q code has no neighbour", result.table)
+    return max(steps), notes
+
+
+def codes_differing(result, committed, shifted):
+    """How many of the committed (q, c, vtune) differ from the trimmed codes.
+
+    q and c differ when they are not equal. vtune differs when, at the trimmed q and c, it moves the
+    centre more than FC_TOLERANCE from the trimmed centre. A centre that cannot be measured counts
+    as moved.
+    """
+    q, c, _ = committed
+    count = int(q != result.q) + int(c != result.c)
+    if isinstance(shifted, MeasureError):
+        return count + 1, None
+    shift = shifted.fc_hz - result.candidate.fc_hz
+    return count + int(abs(shift) > FC_TOLERANCE), shift
+
+
+def bench(sim, corner_index, committed, folder, log=print):
+    """The trim bench at one corner. Prints its figures and returns the exit status."""
+    folder = Path(folder)
+    try:
+        result = trim(sim, log=log)
+        q, c, vtune = result.q, result.c, result.vtune
+        neighbours = [q + side for side in (-1, 1) if q + side in Q_CODES]
+        points = [(other, c, vtune) for other in neighbours] + [(q, c, committed[corner_index][2])]
+        checks = measure_many(sim, points)
+        step, notes = bandwidth_step(result, checks[:-1])
+    except TrimError as error:
+        # The rows are already in the log, so the message goes last, alone.
+        (folder / "trim_table.txt").write_text(format_table(error.table) + "\n")
+        print(f"trim failed: {error.message}")
+        return 1
+    (folder / "trim_table.txt").write_text(format_table(result.table) + "\n")
+
+    best = result.candidate
+    differing, shift = codes_differing(result, committed[corner_index], checks[-1])
+    low, high = spare_codes(q)
+    for note in notes:
+        print(f"note: {note}")
+    committed_q, committed_c, committed_vtune = committed[corner_index]
+    print(f"note: committed codes q={committed_q} c={committed_c} vtune={committed_vtune:.4f} V")
+    if shift is None:
+        print(f"note: the committed vtune cannot be measured at q={q} c={c}: {checks[-1]}")
+
+    figures = [
+        ("trim_q", q), ("trim_c", c), ("trim_vtune_v", f"{vtune:.4f}"),
+        ("trim_fc_mhz", f"{best.fc_hz / 1e6:.2f}"), ("trim_bw_mhz", f"{best.bw_hz / 1e6:.2f}"),
+        ("trim_gain_db", f"{best.gain_db:.3f}"), ("trim_g_centre_us", f"{best.g_centre_s * 1e6:.1f}"),
+        ("step_mhz", f"{step / 1e6:.2f}"),
+        ("spare_low", low), ("spare_high", high), ("spare_codes", min(low, high)),
+        ("codes_differing", differing),
+    ]
+    if shift is not None:
+        figures.append(("committed_vtune_shift_mhz", f"{shift / 1e6:.2f}"))
+    for name, value in figures:
+        print(f"{name} = {value}")
+
+    record = {"corner_index": corner_index, "q": q, "c": c, "vtune": vtune, **asdict(best)}
+    (folder / RESULT_FILE).write_text(json.dumps(record, indent=1) + "\n")
+    return 0
 
 
 # REPORTING
@@ -209,12 +379,40 @@ def format_table(table):
     return "\n".join(format_row(attempt) for attempt in table)
 
 
-def write_table(path, results, note):
-    if set(results) != set(CORNER_NAMES):
-        raise ValueError(f"need results for corner indices {sorted(CORNER_NAMES)}, got {sorted(results)}")
+# TRIM TABLE
+
+PARAM = re.compile(r"^\.param trim_(q|c|vtune) = "
+                   r"\{corner_index == 1 \? (\S+) : corner_index == 2 \? (\S+) : (\S+)\}$", re.M)
+
+
+def read_codes(path=TABLE):
+    """The (q, c, vtune) of each corner index in a table written by write_table."""
+    text = Path(path).read_text()
+    found = {name: (slow, fast, typical) for name, slow, fast, typical in PARAM.findall(text)}
+    if sorted(found) != ["c", "q", "vtune"]:
+        raise ValueError(f"{path}: needs one trim_q, trim_c and trim_vtune line each, found {sorted(found)}")
+    codes = {}
+    for index, position in ((0, 2), (1, 0), (2, 1)):
+        try:
+            q, c = int(found["q"][position]), int(found["c"][position])
+            vtune = float(found["vtune"][position])
+        except ValueError as error:
+            raise ValueError(f"{path}: corner {CORNER_NAMES[index]}: {error}") from None
+        codes[index] = (q, c, vtune)
+    check_codes(codes)
+    return codes
+
+
+def check_codes(results):
     for index, (q, c, vtune) in results.items():
         if q not in Q_CODES or c not in COARSE_CODES or not math.isfinite(vtune):
             raise ValueError(f"corner {index}: codes q={q} c={c} vtune={vtune} are out of range")
+
+
+def write_table(path, results, note):
+    if set(results) != set(CORNER_NAMES):
+        raise ValueError(f"need results for corner indices {sorted(CORNER_NAMES)}, got {sorted(results)}")
+    check_codes(results)
 
     def select(values):
         return (f"{{corner_index == 1 ? {values[1]} : corner_index == 2 ? {values[2]} "
@@ -235,33 +433,58 @@ def write_table(path, results, note):
     path.write_text("\n".join(lines) + "\n")
 
 
+def read_result(path):
+    """One corner's record as the trim bench left it."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        index = record["corner_index"]
+        codes = (record["q"], record["c"], record["vtune"])
+        figures = (record["fc_hz"], record["bw_hz"], record["gain_db"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: not a trim result ({error})") from None
+    if index not in CORNER_NAMES:
+        raise ValueError(f"{path}: corner index {index!r} is not one of {sorted(CORNER_NAMES)}")
+    if not all(isinstance(value, int) and not isinstance(value, bool) for value in codes[:2]) \
+            or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (codes[2], *figures)):
+        raise ValueError(f"{path}: codes or figures are not finite numbers")
+    return index, codes, figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qtank.trim",
-                                     description="Trim the Q, coarse and vtune codes of the tank.")
-    parser.add_argument("--out", type=Path, default=Path("spice/trim.spice"))
-    parser.add_argument("--corner", choices=["tt"], default="tt",
-                        help="only the typical corner can be trimmed so far")
+                                     description="Write the trim table from the trim bench's results.")
+    parser.add_argument("results", nargs="+", type=Path, help=f"{RESULT_FILE} of each corner's trim run")
+    parser.add_argument("--out", type=Path, default=TABLE)
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the codes in --out for corners without a result")
     args = parser.parse_args(argv)
 
-    from qtank.spice import LnaSimulator
-
-    sim = LnaSimulator(args.corner)
     try:
-        result = trim(sim)
-    except TrimError as error:
-        print(f"trim failed: {error}")
+        results = {}
+        notes = {}
+        for path in args.results:
+            index, codes, (fc, bw, gain) = read_result(path)
+            if index in results:
+                raise ValueError(f"two results for corner {CORNER_NAMES[index]}")
+            results[index] = codes
+            notes[index] = (f"Corner {CORNER_NAMES[index]}: q={codes[0]} c={codes[1]} vtune={codes[2]:.4f} V "
+                            f"gives fc {fc / 1e9:.4f} GHz, bw {bw / 1e6:.1f} MHz, gain {gain:.2f} dB.")
+        missing = [index for index in CORNER_NAMES if index not in results]
+        if missing and not args.keep:
+            raise ValueError(f"no result for corner {', '.join(CORNER_NAMES[index] for index in missing)}")
+        if missing:
+            kept = read_codes(args.out)
+            for index in missing:
+                results[index] = kept[index]
+                notes[index] = (f"Corner {CORNER_NAMES[index]}: q={kept[index][0]} c={kept[index][1]} "
+                                f"vtune={kept[index][2]:.4f} V kept from the previous table, not trimmed.")
+        note = "\n".join(notes[index] for index in sorted(notes))
+        write_table(args.out, results, note)
+    except ValueError as error:
+        print(f"trim table not written: {error}")
         return 1
-
-    best = result.candidate
-    codes = (result.q, result.c, result.vtune)
-    note = (f"Corner {args.corner}: q={result.q} c={result.c} vtune={result.vtune:.4f} V gives "
-            f"fc {best.fc_hz / 1e9:.4f} GHz, bw {best.bw_hz / 1e6:.1f} MHz, gain {best.gain_db:.2f} dB.\n"
-            "The slow and fast entries carry the typical codes until those corners are trimmed.")
-    write_table(args.out, {0: codes, 1: codes, 2: codes}, note)
-    print(format_table(result.table))
-    print(f"trimmed {args.corner}: q={result.q} c={result.c} vtune={result.vtune:.4f} V, "
-          f"fc {best.fc_hz / 1e9:.4f} GHz, bw {best.bw_hz / 1e6:.1f} MHz, gain {best.gain_db:.2f} dB, "
-          f"written to {args.out}")
+    print(f"written to {args.out}\n{note}")
     return 0
 
 

@@ -116,3 +116,42 @@ def _check_scale(path, name, scale):
     elif repeated.any():
         first = np.flatnonzero(repeated)[0]
         raise WaveformError(f"{path}: {name} is not strictly increasing at data row {first + 1}")
+
+
+# PRINTED VALUES
+
+PRINTED = re.compile(r"\s*(\S.*?)\s+=\s+(\S+)\s*")  # a noise part may have spaces in its name
+
+
+def read_printout(path):
+    """(name, value) pairs of an ngspice print to a file, in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    text = path.read_text(encoding="ascii", errors="replace")
+    if not text.strip():
+        raise WaveformError(f"{path}: empty file")
+    if not text.endswith("\n"):
+        raise WaveformError(f"{path}: last line has no newline, the file looks truncated")
+
+    pairs = []
+    for number, line in enumerate(text.split("\n")[:-1], start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = PRINTED.fullmatch(line)
+        if not match:
+            raise WaveformError(f"{path}: line {number} is not 'name = value': {line.strip()!r}")
+        pairs.append((match.group(1), _parse_number(path, number, match.group(2))))
+    return pairs
+
+
+def read_values(path, names):
+    """The printed value of each name, which must appear exactly once."""
+    pairs = read_printout(path)
+    values = {}
+    for name in names:
+        found = [value for key, value in pairs if key == name]
+        if len(found) != 1:
+            raise WaveformError(f"{path}: {name} is printed {len(found)} times, expected once")
+        values[name] = found[0]
+    return values

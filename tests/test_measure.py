@@ -5,8 +5,8 @@ import pytest
 
 import make_cases
 from make_cases import DOUBLE, NARROW, NEGATIVE, WIDE, Tank
-from qtank.measure import (MeasureError, envelope_decay_db, min_conductance, peak, pulse_end,
-                           tone_amplitude, value_at, worst, worst_s11_db)
+from qtank.measure import (MeasureError, envelope_decay_db, mean_over, min_conductance, peak, pulse_edges,
+                           pulse_end, ring, settling_pct, tone_amplitude, value_at, worst, worst_s11_db)
 from qtank.waveform import read_table
 
 
@@ -162,6 +162,13 @@ def test_pulse_end_is_the_falling_edge(cases):
         assert abs(end - make_cases.KICK_RISE) > 150e-12
 
 
+def test_pulse_edges_are_both_half_points(cases):
+    t, vectors = read_table(cases / "ring.txt")
+    rise, fall = pulse_edges(t, vectors["i(vkick)"])
+    assert rise == pytest.approx(make_cases.KICK_RISE, abs=1e-13)
+    assert fall == pytest.approx(make_cases.KICK_FALL, abs=1e-13)
+
+
 def test_pulse_end_on_an_offset_baseline():
     t = np.linspace(0, 10e-9, 1001)
     i = 2e-3 + np.where((t > 3e-9) & (t < 5e-9), -1e-3, 0)
@@ -185,6 +192,16 @@ def test_ring_decay_from_the_pulse_end(cases):
     decay = envelope_decay_db(t, vectors["v(out)"], end)
     assert decay == pytest.approx(make_cases.ring_decay_db(), abs=0.5)
     assert decay == pytest.approx(make_cases.ring_decay_db(), abs=0.05)
+
+
+def test_ring_starts_at_its_first_peak(cases):
+    t, vectors = read_table(cases / "ring.txt")
+    result = ring(t, vectors["v(out)"], make_cases.KICK_FALL)
+    quarter = 1 / (4 * make_cases.RING_F0)
+    expected = make_cases.RING_AMPLITUDE * math.exp(-math.pi * make_cases.RING_F0 * quarter / make_cases.RING_Q)
+    assert result.first_peak == pytest.approx(expected, rel=1e-3)
+    assert result.first_peak_time == pytest.approx(make_cases.KICK_FALL + quarter, abs=1e-12)
+    assert result.decay_db == pytest.approx(make_cases.ring_decay_db(), abs=0.05)
 
 
 def ringing(q, stop=40e-9, f0=5.25e9):
@@ -226,6 +243,41 @@ def test_tone_needs_coverage_and_sampling():
     assert tone_amplitude(t, v, freq, 2e-9, 18e-9) == pytest.approx(1.0, rel=1e-3)
     with pytest.raises(MeasureError, match="does not cover"):
         tone_amplitude(t, v, freq, 2e-9, 21e-9)
+
+
+# MEAN AND SETTLING
+
+def test_mean_over_a_ragged_grid():
+    t = make_cases.ragged_grid(10e-9, 20e-12)
+    v = 2.0 + 0.5 * np.sin(2 * math.pi * 1e9 * t) + 1e8 * t
+    # four whole periods from 3 ns, where the ramp adds 1e8 * 5e-9
+    assert mean_over(t, v, 3e-9, 7e-9) == pytest.approx(2.5, rel=1e-5)
+
+
+def test_mean_over_interpolates_the_window_edges():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 2.0])
+    assert mean_over(t, v, 0.25, 1.75) == pytest.approx(1.0)
+    assert mean_over(t, v, 0.5, 0.75) == pytest.approx(0.625)
+
+
+def test_mean_over_needs_the_window():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="does not cover"):
+        mean_over(t, np.ones(11), 0.5e-9, 1.5e-9)
+    with pytest.raises(MeasureError, match="empty window"):
+        mean_over(t, np.ones(11), 0.5e-9, 0.5e-9)
+
+
+def test_settling_pct_against_the_scale():
+    t = np.linspace(0, 10e-9, 101)
+    v = 0.6 - 0.6 * np.exp(-t / 1e-9)
+    expected = 100 * (math.exp(-5) - math.exp(-6))  # mean of exp(-t / 1 ns) over 5 to 6 ns
+    assert settling_pct(t, v, 0.6, 0.6, 5e-9, 6e-9) == pytest.approx(expected, rel=1e-2)
+    assert settling_pct(t, v - 0.6, 0.0, 0.6, 5e-9, 6e-9) == pytest.approx(expected, rel=1e-2)
+    for settled, scale in ((0.6, 0.0), (math.nan, 0.6), (0.6, math.inf)):
+        with pytest.raises(MeasureError):
+            settling_pct(t, v, settled, scale, 5e-9, 6e-9)
 
 
 # WORST CORNER

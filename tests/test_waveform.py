@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import make_cases
-from qtank.waveform import WaveformError, read_table
+from qtank.waveform import WaveformError, read_printout, read_table, read_values
 
 
 # GOOD TABLES
@@ -123,3 +123,50 @@ def test_min_rows(tmp_path):
     assert read_table(path, min_rows=3)[0].size == 3
     with pytest.raises(WaveformError, match="at least 4"):
         read_table(path, min_rows=4)
+
+
+# PRINTED VALUES
+
+PRINTOUT = (
+    "frequency = 5.250000000000e+09\n"
+    "onoise_rs_p = 3.557927015423e-09\n"
+    "onoise_n.xdut.xcore.xbias.xrb.nr1_body 1/f noise = 7.983583071087e-16\n"
+    "onoise_n.xdut.xcore.xbias.xmb.nsg13_lv_nmos_flicker = 0.000000000000e+00\n"
+    "onoise_n.xdut.xcore.xbias.xmb.nsg13_lv_nmos_flicker = 1.241808756900e-14\n"
+)
+
+
+def test_printout_keeps_order_spaces_and_repeats(tmp_path):
+    pairs = read_printout(write(tmp_path, PRINTOUT))
+    assert [name for name, _ in pairs] == [
+        "frequency", "onoise_rs_p", "onoise_n.xdut.xcore.xbias.xrb.nr1_body 1/f noise",
+        "onoise_n.xdut.xcore.xbias.xmb.nsg13_lv_nmos_flicker", "onoise_n.xdut.xcore.xbias.xmb.nsg13_lv_nmos_flicker"]
+    assert pairs[2][1] == 7.983583071087e-16
+
+
+def test_values_by_name(tmp_path):
+    path = write(tmp_path, PRINTOUT)
+    assert read_values(path, ["onoise_rs_p", "frequency"]) == {"onoise_rs_p": 3.557927015423e-09,
+                                                              "frequency": 5.25e9}
+    with pytest.raises(WaveformError, match="printed 2 times"):
+        read_values(path, ["onoise_n.xdut.xcore.xbias.xmb.nsg13_lv_nmos_flicker"])
+    with pytest.raises(WaveformError, match="printed 0 times"):
+        read_values(path, ["vb_in"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("vb_in = 0.5", "truncated"),
+    ("vb_in = 0.5\nvb_cas 1.2\n", "line 2 is not"),
+    ("vb_in = 0.5x\n", "not a number"),
+    ("vb_in = nan\n", "NaN or inf"),
+    ("vb_in =\n", "line 1 is not"),
+])
+def test_bad_printout_raises(tmp_path, text, message):
+    with pytest.raises(WaveformError, match=message):
+        read_printout(write(tmp_path, text))
+
+
+def test_missing_printout_raises(tmp_path):
+    with pytest.raises(WaveformError, match="no such file"):
+        read_printout(tmp_path / "bias_op.txt")

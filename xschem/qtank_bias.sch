@@ -10,17 +10,19 @@ T {WIDLAR LEG} 900 -400 0 0 0.3 0.3 {}
 T {INPUT REPLICA} 1600 -400 0 0 0.3 0.3 {}
 T {BUFFER BIAS} 2300 -400 0 0 0.3 0.3 {}
 T {CASCODE GATE AND VARACTOR BIAS} 3000 -400 0 0 0.3 0.3 {}
-T {one tail unit, diode on iref} 440 -115 0 0 0.2 0.2 {}
+T {reference diode, the tails' current density} 440 -115 0 0 0.2 0.2 {}
 T {always-on copy of the bit switch} 440 35 0 0 0.2 0.2 {}
-T {unit degeneration} 450 135 0 0 0.2 0.2 {}
+T {rsil, about 1 kohm: +3100 ppm/K against the tails'
+rppd raises the tails when hot and at wcs} 450 135 0 0 0.2 0.2 {}
 T {1 kohm, isolates the tail line
 from the reference} 110 -60 0 1 0.2 0.2 {}
 T {PMOS diode for the replica
 and buffer legs} 1140 -250 0 0 0.2 0.2 {}
 T {degenerated copy of the
-reference, about 50 uA} 1140 -115 0 0 0.2 0.2 {}
+reference, about 49 uA} 1140 -115 0 0 0.2 0.2 {}
 T {sets the Widlar current} 1150 135 0 0 0.2 0.2 {}
-T {about 34 uA into the replica} 1840 -250 0 0 0.2 0.2 {}
+T {about 40 uA into the replica, 1 mA
+a side in the input pair, for NF at slow} 1840 -250 0 0 0.2 0.2 {}
 T {two fingers of the input device,
 ratio 25} 1840 -115 0 0 0.2 0.2 {}
 T {carries the DC drop of the
@@ -125,24 +127,24 @@ C {iopin.sym} -340 -150 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -340 -120 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR
 l=0.5u
-w=4u
-ng=2
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=SR
 l=0.13u
-w=4u
-ng=2
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=RR
+C {sg13g2_pr/rsil.sym} 320 150 0 0 {name=RR
 w=0.5u
-l=1.75u
-model=rppd
+l=70u
+model=rsil
 body=vss
 spiceprefix=X
 b=0
@@ -167,15 +169,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MW
 l=0.5u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1020 150 0 0 {name=RW
 w=0.5u
-l=7u
+l=2.8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -184,7 +186,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -230 0 0 {name=MPI
 l=0.5u
-w=2.6u
+w=3.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -379,3 +381,16 @@ C {sg13g2_pr/cap_cpara.sym} 360 500 0 0 {name=CW4 model=cparasitic C=20f spicepr
 C {lab_pin.sym} 360 470 0 0 {name=lw4a sig_type=std_logic lab=vb_buf}
 C {lab_pin.sym} 360 530 0 0 {name=lw4b sig_type=std_logic lab=vss}
 T {estimated wire loads, 20f a net} 0 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 540 -230 0 0 {name=RBL
+w=0.5u
+l=40u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 540 -260 0 0 {name=l40 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 540 -200 0 0 {name=l41 sig_type=std_logic lab=vss}
+T {bleeds Vgs/R off iref, so the tails
+rise at ff and hot, where the pair is weaker} 580 -250 0 0 0.2 0.2 {}

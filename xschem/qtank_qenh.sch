@@ -10,46 +10,45 @@ T {wire load estimate} 550 -420 0 0 0.2 0.2 {}
 T {wire load estimate} 750 -420 0 0 0.2 0.2 {}
 T {wire load estimate} 950 -420 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PAIR} 2400 -740 0 0 0.4 0.4 {}
-T {gm near 16 mS at 2.4 mA,
-before degeneration} 2340 -625 0 0 0.2 0.2 {}
+T {gm near 20 mS at 2.2 mA, wide
+enough to keep the tails out of triode} 2340 -625 0 0 0.2 0.2 {}
 T {matched to M5} 2750 -615 0 0 0.2 0.2 {}
-T {about 200 ohm
-between split sources} 2490 -410 0 0 0.2 0.2 {}
+T {300 ohm between split sources,
+linear to a -45 dBm swing at slow} 2490 -410 0 0 0.2 0.2 {}
 T {RISING-LOSS BRANCH} 3200 -740 0 0 0.4 0.4 {}
-T {40 ohm, series R of the
-rising-loss branch} 3420 -570 0 0 0.2 0.2 {}
-T {172 fF, branch loss rises as f^2
-and holds Re(Y) above 5.6 GHz} 3420 -450 0 0 0.2 0.2 {}
+T {10 ohm each, rppd so the branch
+loss holds from -20 to 85 C} 3420 -570 0 0 0.2 0.2 {}
+T {svaricap held in accumulation (well at vss),
+its C moves 4 % against the cmim's 10 %} 3420 -450 0 0 0.2 0.2 {}
 T {TAILS P SIDE} 100 -250 0 0 0.5 0.5 {}
-T {ALWAYS ON, 14 UNITS} 120 -150 0 0 0.3 0.3 {}
-T {BIT 0, 1 UNIT} 620 -150 0 0 0.3 0.3 {}
-T {BIT 1, 2 UNITS} 1120 -150 0 0 0.3 0.3 {}
-T {BIT 2, 4 UNITS} 1620 -150 0 0 0.3 0.3 {}
-T {BIT 3, 8 UNITS} 2120 -150 0 0 0.3 0.3 {}
-T {14 units, L 0.5u
-for output resistance} 380 -20 0 0 0.2 0.2 {}
+T {ALWAYS ON, 0.96 MA} 120 -150 0 0 0.3 0.3 {}
+T {BIT 0, 88 UA} 620 -150 0 0 0.3 0.3 {}
+T {BIT 1, 176 UA} 1120 -150 0 0 0.3 0.3 {}
+T {BIT 2, 352 UA} 1620 -150 0 0 0.3 0.3 {}
+T {BIT 3, 704 UA} 2120 -150 0 0 0.3 0.3 {}
+T {1.26 times the reference diode a side,
+L 0.5u for output resistance} 380 -20 0 0 0.2 0.2 {}
 T {always on, same stack
 as the DAC bits} 380 120 0 0 0.2 0.2 {}
-T {0.1 V drop, lowers mirror
-noise and mismatch} 380 230 0 0 0.2 0.2 {}
-T {one unit} 880 -20 0 0 0.2 0.2 {}
+T {75 mV drop, as the reference diode} 380 230 0 0 0.2 0.2 {}
+T {0.117 of the always-on} 880 -20 0 0 0.2 0.2 {}
 T {bit switch} 880 120 0 0 0.2 0.2 {}
-T {1 kohm unit degeneration} 880 230 0 0 0.2 0.2 {}
-T {two units} 1380 -20 0 0 0.2 0.2 {}
+T {same current density} 880 230 0 0 0.2 0.2 {}
+T {two LSB} 1380 -20 0 0 0.2 0.2 {}
 T {bit switch} 1380 120 0 0 0.2 0.2 {}
-T {0.1 V at 0.2 mA} 1380 230 0 0 0.2 0.2 {}
-T {four units} 1880 -20 0 0 0.2 0.2 {}
+T {75 mV drop} 1380 230 0 0 0.2 0.2 {}
+T {four LSB} 1880 -20 0 0 0.2 0.2 {}
 T {bit switch} 1880 120 0 0 0.2 0.2 {}
-T {0.1 V at 0.4 mA} 1880 230 0 0 0.2 0.2 {}
-T {eight units} 2380 -20 0 0 0.2 0.2 {}
+T {75 mV drop} 1880 230 0 0 0.2 0.2 {}
+T {eight LSB} 2380 -20 0 0 0.2 0.2 {}
 T {bit switch} 2380 120 0 0 0.2 0.2 {}
-T {0.1 V at 0.8 mA} 2380 230 0 0 0.2 0.2 {}
+T {75 mV drop} 2380 230 0 0 0.2 0.2 {}
 T {TAILS N SIDE} 3000 -250 0 0 0.5 0.5 {}
-T {BIT 3, 8 UNITS} 3020 -150 0 0 0.3 0.3 {}
-T {BIT 2, 4 UNITS} 3520 -150 0 0 0.3 0.3 {}
-T {BIT 1, 2 UNITS} 4020 -150 0 0 0.3 0.3 {}
-T {BIT 0, 1 UNIT} 4520 -150 0 0 0.3 0.3 {}
-T {ALWAYS ON, 14 UNITS} 5020 -150 0 0 0.3 0.3 {}
+T {BIT 3, 704 UA} 3020 -150 0 0 0.3 0.3 {}
+T {BIT 2, 352 UA} 3520 -150 0 0 0.3 0.3 {}
+T {BIT 1, 176 UA} 4020 -150 0 0 0.3 0.3 {}
+T {BIT 0, 88 UA} 4520 -150 0 0 0.3 0.3 {}
+T {ALWAYS ON, 0.96 MA} 5020 -150 0 0 0.3 0.3 {}
 T {as T4P} 3280 -20 0 0 0.2 0.2 {}
 T {as S4P} 3280 120 0 0 0.2 0.2 {}
 T {as R4P} 3280 230 0 0 0.2 0.2 {}
@@ -84,10 +83,6 @@ N 2870 -470 2870 -340 {lab=s_n}
 N 2670 -370 2670 -340 {lab=s_n}
 N 2670 -340 2870 -340 {lab=s_n}
 N 2870 -340 2870 -80 {lab=s_n}
-N 3300 -560 3300 -600 {lab=tank_p}
-N 3300 -500 3300 -480 {lab=b1}
-N 3300 -480 3300 -460 {lab=b1}
-N 3300 -400 3300 -360 {lab=tank_n}
 N 220 -80 720 -80 {lab=s_p}
 N 720 -80 1220 -80 {lab=s_p}
 N 1220 -80 1720 -80 {lab=s_p}
@@ -214,47 +209,31 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2670 -400 0 0 {name=RD
 w=1e-6
-l=0.5e-6
+l=0.9e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rsil.sym} 3300 -530 0 0 {name=RB
-w=2e-6
-l=10e-6
-model=rsil
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {sg13g2_pr/cap_cmim.sym} 3300 -430 0 0 {name=CB
-model=cap_cmim
-w=10e-6
-l=11.5e-6
-m=1
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=T0P
 l=0.5u
-w=56u
-ng=28
+w=152u
+ng=76
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=S0P
 l=0.13u
-w=56u
-ng=28
+w=152u
+ng=76
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P
-w=7e-6
+w=6.3e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -264,22 +243,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 0 0 0 {name=T0N
 l=0.5u
-w=56u
-ng=28
+w=152u
+ng=76
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 140 0 0 {name=S0N
 l=0.13u
-w=56u
-ng=28
+w=152u
+ng=76
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N
-w=7e-6
+w=6.3e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -289,22 +268,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=T1P
 l=0.5u
-w=4u
-ng=2
+w=14u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=S1P
 l=0.13u
-w=4u
-ng=2
+w=14u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=R1P
-w=0.5e-6
+w=0.58e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -314,22 +293,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=T1N
 l=0.5u
-w=4u
-ng=2
+w=14u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 140 0 0 {name=S1N
 l=0.13u
-w=4u
-ng=2
+w=14u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4620 260 0 0 {name=R1N
-w=0.5e-6
+w=0.58e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -339,22 +318,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=T2P
 l=0.5u
-w=8u
-ng=4
+w=28u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 140 0 0 {name=S2P
 l=0.13u
-w=8u
-ng=4
+w=28u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R2P
-w=1e-6
+w=1.16e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -364,22 +343,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=T2N
 l=0.5u
-w=8u
-ng=4
+w=28u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 140 0 0 {name=S2N
 l=0.13u
-w=8u
-ng=4
+w=28u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4120 260 0 0 {name=R2N
-w=1e-6
+w=1.16e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -389,22 +368,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=T3P
 l=0.5u
-w=16u
-ng=8
+w=56u
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=S3P
 l=0.13u
-w=16u
-ng=8
+w=56u
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1720 260 0 0 {name=R3P
-w=2e-6
+w=2.32e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -414,22 +393,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=T3N
 l=0.5u
-w=16u
-ng=8
+w=56u
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 140 0 0 {name=S3N
 l=0.13u
-w=16u
-ng=8
+w=56u
+ng=28
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3620 260 0 0 {name=R3N
-w=2e-6
+w=2.32e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -439,22 +418,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=T4P
 l=0.5u
-w=32u
-ng=16
+w=112u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 140 0 0 {name=S4P
 l=0.13u
-w=32u
-ng=16
+w=112u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2220 260 0 0 {name=R4P
-w=4e-6
+w=4.65e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -464,22 +443,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=T4N
 l=0.5u
-w=32u
-ng=16
+w=112u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 140 0 0 {name=S4N
 l=0.13u
-w=32u
-ng=16
+w=112u
+ng=56
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3120 260 0 0 {name=R4N
-w=4e-6
+w=4.65e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -505,9 +484,6 @@ C {lab_pin.sym} 2570 -500 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2870 -570 0 1 {name=l12 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 2830 -500 0 0 {name=l13 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 2970 -500 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3300 -600 0 0 {name=l15 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 3300 -480 0 0 {name=l16 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 3300 -360 0 0 {name=l17 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 220 -80 0 0 {name=l18 sig_type=std_logic lab=s_p}
 C {lab_pin.sym} 5120 -80 0 1 {name=l19 sig_type=std_logic lab=s_n}
 C {lab_pin.sym} 220 340 0 0 {name=l20 sig_type=std_logic lab=vss}
@@ -572,3 +548,36 @@ C {lab_pin.sym} 5120 70 0 0 {name=l78 sig_type=std_logic lab=a0n}
 C {lab_pin.sym} 5080 140 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5220 140 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5120 200 0 0 {name=l81 sig_type=std_logic lab=r0n}
+C {sg13g2_pr/rppd.sym} 3300 -530 0 0 {name=RBP
+w=20e-6
+l=1e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 3500 -530 0 0 {name=RBN
+w=20e-6
+l=1e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/sg13_svaricap.sym} 3400 -400 0 0 {name=VB
+model=sg13_hv_svaricap
+w=9.74u
+l=0.8u
+Nx=8
+spiceprefix=X
+}
+C {lab_pin.sym} 3300 -560 0 0 {name=l15 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 3300 -500 0 0 {name=l16 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 3500 -560 0 1 {name=l17 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 3500 -500 0 1 {name=l90 sig_type=std_logic lab=bm}
+C {lab_pin.sym} 3440 -400 0 1 {name=l91 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 3360 -400 0 0 {name=l92 sig_type=std_logic lab=bm}
+C {lab_pin.sym} 3400 -430 0 0 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3400 -370 0 0 {name=l94 sig_type=std_logic lab=vss}

@@ -99,6 +99,250 @@ def tone(t):
     return TONE_OFFSET + TONE_AMPLITUDE * np.cos(phase) + TONE_SECOND * np.cos(2 * phase + 0.3)
 
 
+# TESTBENCH OUTPUTS
+# Each post_* folder holds what one deck writes, for a tank whose figures are known.
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
+ROOM_KELVIN = 300.15  # the source resistors without their temp setting
+DECK_SWEEP = (4.9e9, 5.6e9, 1e6)
+NOISE_SWEEP = (4.9e9, 5.6e9, 5e6)
+ADMITTANCE_SWEEP = (4e9, 7e9, 5e6)
+PROBE_CURRENT = 1.0  # A, so the tank voltage is its impedance
+
+# input impedance seen by the source, a resistance with a reactance rising through the band
+INPUT_OHMS = 40.0
+INPUT_REACTANCE = 10.0  # ohm at 5.25 GHz
+INPUT_REACTANCE_SLOPE = 200e-9  # ohm per Hz
+
+# admittance with a conductance that dips to its least value at ADMITTANCE_DIP
+ADMITTANCE_LEAST = 170e-6  # S
+ADMITTANCE_NEGATIVE = -430e-6
+ADMITTANCE_DIP = 5.5e9
+ADMITTANCE_CURVATURE = 400e-6  # S per GHz squared
+
+# added noise, as output density squared: a share of the source's own plus a white floor
+AMPLIFIER_EXCESS = 1.5
+OUTPUT_FLOOR = 2e-17  # V^2/Hz
+
+# noise densities of the device printout, in V/sqrt(Hz) at the output
+NOISE_DEVICES = {
+    "rs_p": 3.0e-9,
+    "rs_n": 3.0e-9,
+    "r.xdut.xlg_p.r1": 2.0e-9,
+    "n.xdut.xcore.xinput.xm1.nsg13_lv_nmos": 4.0e-9,
+    "n.xdut.xcore.xqenh.xm5.nsg13_lv_nmos": 2.0e-9,
+    "r.xdut.xmixer.r1": 1.0e-9,
+}
+NOISE_PARTS = {
+    "n.xdut.xcore.xinput.xm1.nsg13_lv_nmos_idid": 3.9e-9,
+    "n.xdut.xcore.xinput.xm1.nsg13_lv_nmos_flicker": 0.0,
+    "n.xdut.xcore.xqenh.xm5.nsg13_lv_nmos_body 1/f noise": 1.0e-10,
+}
+
+# bias nodes: operating point, start of the settling, time constant
+BIAS_START = {"vb_in": 0.0, "vb_cas": 0.0, "vb_tail": 0.0, "vb_var": 0.0, "vb_buf": 0.0}
+BIAS_SETTLED = {"vb_in": 0.53, "vb_cas": 1.2, "vb_tail": 0.70, "vb_var": 0.61, "vb_buf": 0.67}
+GATES = ("g0p", "g1p", "g2p", "gfp")
+SETTLE_TAU = 0.8e-9
+SLOW_GATE = "g2p"
+SLOW_TAU = 4e-9
+GATE_RIPPLE = 0.02  # V, the tank swing coupled onto the gates
+
+# tone through the whole LNA
+FUNCTION_EMF = 0.6325e-3  # V peak
+FUNCTION_GAIN_DB = 37.0
+FUNCTION_WINDOW = (6e-9, 9e-9)
+
+# kick of one 5.25 GHz cycle, then a ring
+KICK_START = 6e-9
+KICK_CYCLE = 1 / 5.25e9
+KICK_RING = 0.25  # V at the end of the kick
+KICK_Q = 87.5
+
+# supply
+SUPPLY_VOLTS = 1.2
+SUPPLY_AMPS = 7.5e-3
+POWER_WINDOW = (4e-9, 6e-9)
+
+
+def sweep_axis(sweep):
+    start, stop, step = sweep
+    return start + step * np.arange(round((stop - start) / step) + 1)
+
+
+def input_impedance(f):
+    return INPUT_OHMS + 1j * (INPUT_REACTANCE + INPUT_REACTANCE_SLOPE * (np.asarray(f) - 5.25e9))
+
+
+def tank_table(tank, sweep=DECK_SWEEP):
+    f = sweep_axis(sweep)
+    _, y = tank.response(f)
+    z = PROBE_CURRENT / y
+    return format_table(["frequency", "z", "z"], [f, z.real, z.imag])
+
+
+def ac_deck_tables(tank):
+    f = sweep_axis(DECK_SWEEP)
+    h, _ = tank.response(f)
+    zin = input_impedance(f)
+    ac = format_table(["frequency", "h", "h", "zin", "zin"], [f, h.real, h.imag, zin.real, zin.imag])
+    return {"ac.txt": ac, "tank.txt": tank_table(tank)}
+
+
+def dipping_admittance(f, least):
+    y = NARROW.response(f)[1]
+    return least + ADMITTANCE_CURVATURE * ((f - ADMITTANCE_DIP) / 1e9) ** 2 + 1j * y.imag
+
+
+def admittance_table(least):
+    f = sweep_axis(ADMITTANCE_SWEEP)
+    z = PROBE_CURRENT / dipping_admittance(f, least)
+    return format_table(["frequency", "z", "z"], [f, z.real, z.imag])
+
+
+def source_density_squared(f, kelvin, tank=NARROW):
+    """Output noise of one 25 ohm source resistor, V^2/Hz."""
+    h, _ = tank.response(f)
+    return 4 * BOLTZMANN * kelvin * 25.0 * np.abs(h) ** 2
+
+
+def noise_factor(f, tank=NARROW):
+    h, _ = tank.response(f)
+    reference = 4 * BOLTZMANN * REFERENCE_KELVIN * 50.0 * np.abs(h) ** 2
+    return 1 + AMPLIFIER_EXCESS + OUTPUT_FLOOR / reference
+
+
+def noise_deck_tables(source_kelvin):
+    f = sweep_axis(NOISE_SWEEP)
+    h, _ = NARROW.response(f)
+    source = source_density_squared(f, source_kelvin)
+    reference = 4 * BOLTZMANN * REFERENCE_KELVIN * 50.0 * np.abs(h) ** 2
+    total = 2 * source + AMPLIFIER_EXCESS * reference + OUTPUT_FLOOR
+    return {
+        "noise.txt": format_table(["frequency", "onoise_spectrum", "onoise_rs_p", "onoise_rs_n"],
+                                  [f, np.sqrt(total), np.sqrt(source), np.sqrt(source)]),
+        "noise_gain.txt": format_table(["frequency", "h", "h"], [f, h.real, h.imag]),
+        "tank.txt": tank_table(NARROW, NOISE_SWEEP),
+        "noise_parts.txt": noise_printout(),
+    }
+
+
+def noise_total():
+    return math.sqrt(sum(density ** 2 for density in NOISE_DEVICES.values()))
+
+
+def noise_printout():
+    lines = [FIRST_LINE, "frequency = 5.250000000000e+09",
+             f"inoise_spectrum = {noise_total() / 70.0:.12e}"]
+    entries = {**NOISE_DEVICES, **NOISE_PARTS, "spectrum": noise_total()}
+    for name in sorted(entries):
+        lines.append(f"onoise_{name} = {entries[name]:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def bias_waveforms(t, slow=False):
+    t = np.asarray(t)
+    waves = {}
+    for node, settled in BIAS_SETTLED.items():
+        waves[node] = settled + (BIAS_START[node] - settled) * np.exp(-t / SETTLE_TAU)
+    ripple = GATE_RIPPLE * np.sin(2 * math.pi * TONE_FREQ * t)
+    for gate in GATES:
+        tau = SLOW_TAU if slow and gate == SLOW_GATE else SETTLE_TAU
+        lag = -BIAS_SETTLED["vb_var"] * (np.exp(-t / tau) - np.exp(-t / SETTLE_TAU))
+        waves[gate] = waves["vb_var"] + lag + ripple
+    return waves
+
+
+def bias_op_printout():
+    lines = [FIRST_LINE]
+    for node, settled in BIAS_SETTLED.items():
+        lines.append(f"{node} = {settled:.12e}")
+    for gate in GATES:
+        lines.append(f"{gate} = {BIAS_SETTLED['vb_var']:.12e}")
+    return "\n".join(lines) + "\n"
+
+
+def bias_table(stop, slow=False):
+    t = ragged_grid(stop, 1 / (24 * TONE_FREQ))
+    waves = bias_waveforms(t, slow)
+    names = list(BIAS_SETTLED) + list(GATES)
+    return format_table(["time"] + names, [t] + [waves[name] for name in names])
+
+
+def function_amplitude():
+    return FUNCTION_EMF * 10 ** (FUNCTION_GAIN_DB / 20)
+
+
+def function_deck_tables(slow=False):
+    stop = FUNCTION_WINDOW[1] + 0.2e-9
+    t = ragged_grid(stop, 1 / (24 * TONE_FREQ))
+    tank = function_amplitude() * np.sin(2 * math.pi * TONE_FREQ * t + TONE_PHASE)
+    f = sweep_axis(DECK_SWEEP)
+    h, _ = NARROW.response(f)
+    return {
+        "function.txt": format_table(["time", "tank"], [t, tank]),
+        "function_ac.txt": format_table(["frequency", "h", "h"], [f, h.real, h.imag]),
+        "tank.txt": tank_table(NARROW),
+        "bias.txt": bias_table(stop, slow),
+        "bias_op.txt": bias_op_printout(),
+    }
+
+
+def kick_end():
+    return KICK_START + KICK_CYCLE
+
+
+def kick_ring(t):
+    age = np.maximum(np.asarray(t) - kick_end(), 0)
+    return KICK_RING * np.exp(-math.pi * RING_F0 * age / KICK_Q) * np.sin(2 * math.pi * RING_F0 * age)
+
+
+def kick_decay_db(span=RING_SPAN):
+    return 20 * math.log10(math.e) * math.pi * RING_F0 * span / KICK_Q
+
+
+def kick_deck_tables():
+    stop = kick_end() + RING_SPAN + 0.5e-9
+    edges = (KICK_START, KICK_START + 1e-12, kick_end() - 1e-12, kick_end())
+    t = ragged_grid(stop, 1 / (20 * RING_F0), edges)
+    mark = np.interp(t, edges, [0, 1, 1, 0])
+    return {
+        "kick.txt": format_table(["time", "tank", "kick"], [t, kick_ring(t), mark]),
+        "tank.txt": tank_table(NARROW),
+        "bias.txt": bias_table(KICK_START + 0.5e-9),
+        "bias_op.txt": bias_op_printout(),
+    }
+
+
+def power_deck_tables():
+    stop = POWER_WINDOW[1] + 0.2e-9
+    t = ragged_grid(stop, 20e-12)
+    volts = SUPPLY_VOLTS * (1 - np.exp(-t / 0.2e-9))
+    amps = -SUPPLY_AMPS * (1 - np.exp(-t / SETTLE_TAU)) * (1 + 0.01 * np.sin(2 * math.pi * 1e9 * t))
+    return {
+        "power.txt": format_table(["time", "supply_v", "supply_i"], [t, volts, amps]),
+        "bias.txt": bias_table(stop),
+        "bias_op.txt": bias_op_printout(),
+    }
+
+
+def deck_cases():
+    folders = {
+        "post_ac": ac_deck_tables(NARROW),
+        "post_ac_negative": ac_deck_tables(NEGATIVE),
+        "post_admittance": {"admittance.txt": admittance_table(ADMITTANCE_LEAST)},
+        "post_admittance_negative": {"admittance.txt": admittance_table(ADMITTANCE_NEGATIVE)},
+        "post_noise": noise_deck_tables(REFERENCE_KELVIN),
+        "post_noise_room": noise_deck_tables(ROOM_KELVIN),
+        "post_function": function_deck_tables(),
+        "post_function_unsettled": function_deck_tables(slow=True),
+        "post_kick": kick_deck_tables(),
+        "post_power": power_deck_tables(),
+    }
+    return {f"{folder}/{name}": text for folder, files in folders.items() for name, text in files.items()}
+
+
 # TABLE WRITING
 
 def ragged_grid(stop, step, breakpoints=()):
@@ -180,12 +424,14 @@ def cases():
         "missing_column.txt": ac_table(NARROW, (5.2e9, 5.3e9, 2e6), with_admittance=False),
     }
     tables.update(damaged_tables(narrow))
+    tables.update(deck_cases())
     return tables
 
 
 def write_all(directory=HERE):
     directory = Path(directory)
     for name, text in cases().items():
+        (directory / name).parent.mkdir(exist_ok=True)
         (directory / name).write_text(text)
 
 
