@@ -1,17 +1,22 @@
 # macaw-qtank
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS = qtank_input qtank_qenh qtank_varbank qtank_bias qtank_buffer
+DRAWN = $(basename $(notdir $(wildcard layout/qtank_*.py)))
+LAYOUTS = $(DRAWN:%=build/gds/%.gds)
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS = $(wildcard signoff/*.toml)
 CORNER ?= tt
 
 export PDK = ihp-sg13g2
+export PDK_ROOT
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup netlists trim response kit-defects test pytest signoff clean \
-	ac noise admittance kick power function reach varbank
+.PHONY: setup netlists layout layout-png extracted trim response kit-defects crossings tone45 test pytest signoff clean \
+	ac noise admittance kick power function reach varbank headroom
 
 # SET-UP
 setup: build/.setup
@@ -27,6 +32,28 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem $< > build/xschem/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
+
+# LAYOUT
+# GDS of each drawn block under build/gds, never committed; make layout-png refreshes the pictures in doc/
+layout: $(LAYOUTS)
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd out=$@
+
+layout-png: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -r layout/$$cell.py -rd out=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png; \
+	done
+
+# EXTRACTED NETLISTS
+# Magic cannot extract sg13_hv_svaricap, so these cells sign off on their own netlists:
+# devices and nets from the kit's KLayout LVS, wiring capacitance from Magic
+EXTRACTED = qtank_varbank qtank_qenh
+
+extracted: $(EXTRACTED:%=build/extracted_own/%.spice)
+build/extracted_own/%.spice: layout/extracted.py build/gds/%.gds build/xschem/%.spice
+	mkdir -p build/extracted_own
+	$(KLAYOUT) -r $< -rd cell=$* -rd out=$@
 
 # MAIN JOB
 # Trim every corner, then the AC response at the committed typical codes.
@@ -63,14 +90,38 @@ kit-defects: setup netlists
 		'name = "kit_defects"' 'cell = []' 'command = "PYTHONPATH=. python3 benches/kit_defects.py"' > $(KIT_DEFECTS)
 	signoff sim $(KIT_DEFECTS) kit_defects --corner tt
 
+# CROSSINGS
+# The trim bench at each crossing of the specification's ranges, outside CI (doc/crossings.md)
+CROSSINGS = slow_cold fast_hot slow_bcs fast_wcs
+
+crossings: setup netlists
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml trim --corner $$corner > build/crossings/$$corner.log 2>&1; \
+		grep -E "^trim $$corner" build/crossings/$$corner.log; \
+	done
+
+# COMPRESSION ON TRANSISTORS
+# -45 against -60 dBm at each corner, outside CI (doc/crossings.md); slow through the stand-in
+tone45: setup netlists
+	mkdir -p build/tone45
+	for corner in tt fast; do \
+		for bench in tone45 function; do \
+			signoff sim benches/tone45.toml $$bench --corner $$corner > build/tone45/$$bench-$$corner.log 2>&1; \
+			grep -E "^$$bench $$corner" build/tone45/$$bench-$$corner.log; \
+		done; \
+	done
+	signoff sim benches/tone45.toml standin --corner slow > build/tone45/standin-slow.log 2>&1; \
+		grep -E "^standin slow" build/tone45/standin-slow.log
+
 # TESTS
 # The Python tests, then signoff on every configuration
-test: setup netlists pytest signoff
+test: setup netlists layout extracted pytest signoff
 
-pytest: setup
+pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout extracted
 	set -e; for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config; \
@@ -78,7 +129,7 @@ signoff: netlists
 
 # BENCHES
 # One bench at one corner while designing, for example: make kick CORNER=slow
-ac noise admittance kick power function reach varbank: setup netlists
+ac noise admittance kick power function reach varbank headroom: setup netlists
 	signoff sim signoff/qtank.toml $@ --corner $(CORNER)
 
 clean:

@@ -1,61 +1,5 @@
 * function: whole LNA from power-up with a -60 dBm tone at 5.25 GHz, beside its AC gain
 
-.include lna_fixture.spice
-
-* SOURCE
 * -60 dBm available from 50 ohm is 0.6325 mV peak EMF
-vs sp sn dc 0 ac 1 sin(0 0.6325m 5.25e9 0 0 0)
-rs_p rf_p sp 25
-rs_n sn rf_n 25
-
-* TANK PROBE
-iprobe tank_n tank_p dc 0 ac 0
-
-.option method=trap
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-
-* settled bias
-op
-let vb_in = v(xdut.xcore.vb_in)
-let vb_cas = v(xdut.xcore.vb_cas)
-let vb_tail = v(xdut.xcore.vb_tail)
-let vb_var = v(xdut.xcore.vb_var)
-let vb_buf = v(xdut.xcore.vb_buf)
-let g0p = v(xdut.xcore.xvarbank.g0p)
-let g1p = v(xdut.xcore.xvarbank.g1p)
-let g2p = v(xdut.xcore.xvarbank.g2p)
-let gfp = v(xdut.xcore.xvarbank.gfp)
-print vb_in vb_cas vb_tail vb_var vb_buf g0p g1p g2p gfp > bias_op.txt
-
-* AC gain at the same codes
-ac lin 701 4.9e9 5.6e9
-let h = v(tank_p,tank_n)
-wrdata function_ac.txt h
-
-* tank impedance with the source at rest
-alter @vs[acmag] = 0
-alter @iprobe[acmag] = 1
-ac lin 701 4.9e9 5.6e9
-let z = v(tank_p,tank_n)
-wrdata tank.txt z
-
-* power-up with the tone
-save v(tank_p) v(tank_n) v(xdut.xcore.vb_in) v(xdut.xcore.vb_cas) v(xdut.xcore.vb_tail) v(xdut.xcore.vb_var) v(xdut.xcore.vb_buf) v(xdut.xcore.xvarbank.g0p) v(xdut.xcore.xvarbank.g1p) v(xdut.xcore.xvarbank.g2p) v(xdut.xcore.xvarbank.gfp)
-tran 2p 110n 0 2p uic
-let tank = v(tank_p,tank_n)
-wrdata function.txt tank
-let vb_in = v(xdut.xcore.vb_in)
-let vb_cas = v(xdut.xcore.vb_cas)
-let vb_tail = v(xdut.xcore.vb_tail)
-let vb_var = v(xdut.xcore.vb_var)
-let vb_buf = v(xdut.xcore.vb_buf)
-let g0p = v(xdut.xcore.xvarbank.g0p)
-let g1p = v(xdut.xcore.xvarbank.g1p)
-let g2p = v(xdut.xcore.xvarbank.g2p)
-let gfp = v(xdut.xcore.xvarbank.gfp)
-wrdata bias.txt vb_in vb_cas vb_tail vb_var vb_buf g0p g1p g2p gfp
-.endc
+.param tone_emf = 0.6325m
+.include function_body.spice

@@ -1,6 +1,15 @@
 * qtank_lna with its supply, reference and code drivers, shared by the testbenches
 
 .include ../spice/trim.spice
+
+* CELLS
+* signoff drops these copies for the cells its configuration lists, so a configuration of one
+* drawn block simulates that block extracted and the others from their schematics.
+.include ../build/xschem/qtank_input.spice
+.include ../build/xschem/qtank_qenh.spice
+.include ../build/xschem/qtank_varbank.spice
+.include ../build/xschem/qtank_bias.spice
+.include ../build/xschem/qtank_buffer.spice
 .include ../spice/qtank_core.spice
 .include ../spice/qtank_lna.spice
 

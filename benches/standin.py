@@ -11,7 +11,7 @@ from pathlib import Path
 
 from qtank import spice
 
-BENCHES = ("ac", "noise", "admittance", "kick", "function", "reach")
+BENCHES = ("ac", "noise", "admittance", "kick", "function", "headroom", "reach")
 KNOWN_KEYS = {"name", "deck", "post", "command", "cell"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 INCLUDE = re.compile(r'^(\s*\.(?:include|inc|lib)\s+)"?([^"\s]+)"?(.*)$', re.I)
@@ -23,10 +23,10 @@ class StandinError(RuntimeError):
 
 # CONFIGURATION
 
-def entries(config):
+def entries(config, names=BENCHES):
     benches = {entry.get("name"): entry for entry in tomllib.loads(config.read_text()).get("bench", [])}
     chosen = {}
-    for name in BENCHES:
+    for name in names:
         entry = benches.get(name)
         if entry is None:
             raise StandinError(f"{config} has no bench {name}")
@@ -97,6 +97,7 @@ def run_bench(name, entry, folder, header, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/standin.py")
     parser.add_argument("--config", type=Path, default=spice.ROOT / "signoff" / "qtank.toml")
+    parser.add_argument("--benches", nargs="+", default=list(BENCHES), metavar="BENCH")
     args = parser.parse_args(argv)
 
     folder = Path(spice.environment("SIGNOFF_DIR"))
@@ -105,7 +106,7 @@ def main(argv=None):
     header.write_text(f".include {spice.CORRECTED_VARACTOR}\n.include {spice.environment('SIGNOFF_HEADER')}\n")
 
     failures = []
-    for name, entry in entries(args.config).items():
+    for name, entry in entries(args.config, args.benches).items():
         try:
             found = run_bench(name, entry, folder / name, header, netlist)
         except (StandinError, spice.SimulationError) as error:

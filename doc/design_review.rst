@@ -112,20 +112,90 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - S2
      - One DAC step is wider than the window that trim accepts at fast.
      - serious
-     - Still open: a tail reference that tracks the corner, and a step of at most 1.5 % of negative conductance.
-     - Trim at fast not yet run. At tt the step near the trimmed code is about 13 MHz (``make trim`` table).
+     - The tails are set by a reference that tracks the corner (C1), and one LSB is 88 uA on 0.96 mA always-on.
+     - ``trim`` bench at every corner prints step_mhz, held at 15 MHz or less by ``trim_step``; ``make crossings`` for the crossings.
    * - S3
      - The rising-loss branch is too small to keep the admittance positive at fast.
      - serious
-     - Branch already larger than planned. Still open at fast.
-     - ``admittance`` at fast with the typical codes (-433 uS). A Q-code scan at fast, made by hand before the wire loads were added: every code from 2 up gave net negative conductance, code 0 gave 52 uS at the centre.
+     - The branch is now a varactor held in accumulation with rppd series resistors, whose loss barely moves with the corner, sized at the corner with the least (C1 note in doc/design_failures.md).
+     - ``admittance`` at tt and fast (``admittance_tt_fast``), the stand-in at slow (``standin_admittance``), 20 mismatch samples (``admittance_mismatch``).
    * - S4
      - The DAC range ignores the loss branch's corner spread, so slow cannot be trimmed.
      - serious
-     - Still open. The slow corner cannot be simulated with the varactor bank at all (S-slow).
-     - Not yet run.
+     - The branch no longer carries the spread, and the tail reference rises at hot and wcs.
+     - ``trim`` bench at slow through the corrected varactor model, spare codes held by ``trim_spare_codes``.
    * - S-slow
-     - The kit's sg13_hv_svaricap well diode (model dsubw, vj = 0.1 V) gives NaN in ngspice 45 from 60 C upwards, so every bench with the varactor bank fails at slow (85 C).
+     - The kit's sg13_hv_svaricap well diode gives NaN in ngspice 45 above 52.5 C, so every bench with the varactor bank fails at slow (85 C). Same as K1.
      - serious
-     - None in the project: the kit model cannot be changed here. Listed as a tool row.
-     - A lone dsubw diode and a lone svaricap in AC at 27, 40, 60, 70, 80 and 85 C (NaN from 60 C).
+     - The stand-in (K1 to K3 below).
+     - ``make kit-defects``; the ``standin`` bench at slow.
+   * - C1
+     - The Q DAC cannot reach the corners: 58 % of the tail is always on and a fixed mirror holds it, while the pair's conductance follows mobility. Fast oscillates from code 2, slow needs 4 units beyond code 15.
+     - serious
+     - The spread came mostly from the cmim rising-loss branch (C R^2 loss, plus or minus 35 % with the passives), which is replaced. The tails copy a diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so they rise at hot, ff and wcs. Always-on 0.96 mA (at most 0.47 of the trimmed current at tt, slow and fast), LSB 88 uA.
+     - ``trim`` bench at tt, slow and fast (codes, step_mhz, spare codes, codes_differing); ``make crossings``, which misses at ff with wcs passives (``crossing_fast_wcs`` in signoff/pending).
+   * - C2
+     - The Q tails leave saturation at 1.14 V.
+     - serious
+     - Pair 40 um, tails at a lower current density with a 75 mV degeneration drop.
+     - ``headroom`` bench (least Vds - Vdsat with the supply at 1.14 V), held at 50 mV by ``tail_headroom`` and ``standin_tail_headroom``.
+   * - C3
+     - Noise figure at slow is 6.4 dB.
+     - serious
+     - Smaller loss to cancel (the pair now cancels about 2.3 mS instead of 3.1 mS), input current raised by 23 % through XMPI, degeneration resistor sized for the -45 dBm swing (its noise is 5 % of the output noise at slow).
+     - ``noise`` bench at tt and fast, ``standin`` at slow, with the share of each block.
+   * - C4
+     - Figures are printed as met on an oscillating tank, and reach stays at one Q code.
+     - serious
+     - Every post refuses a tank with non-positive Re(Y) at its centre; the function gain is printed beside the AC gain; reach chooses the Q code for each coarse code.
+     - ``test_*_refuses_a_tank_with_net_gain`` in tests/test_post.py; ``function_against_ac`` row; reach prints the refused points.
+   * - C5
+     - Supply power was averaged while the bias settled.
+     - minor
+     - Power, function and kick measure from 100 ns, once every bias node and varactor gate is within 0.5 % of its operating point, and print bias_settle_pct.
+     - ``power`` bench (8.7 mW at tt); ``test_power_refuses_an_early_window``.
+   * - C6
+     - The kick landed on a moving bias and rang the tank at only 2.2 mV.
+     - minor
+     - One 5.25 GHz sine cycle of 1.25 mA peak at 100 ns, about 250 mV of ring, the bias checked just before it.
+     - ``kick`` bench prints ring_mv and bias_settle_pct.
+   * - C7
+     - The admittance and noise figures came from ngspice measures, so mutations of the post code or decks passed.
+     - serious
+     - Every figure comes from qtank/post.py. The noise post checks that the source makes the noise of 50 ohm at 290 K.
+     - tests/test_post.py. Mutations applied to a scratch copy, one at a time: bandwidth halved (``test_ac_figures_of_a_known_tank``), admittance sign flipped (``test_admittance_least_conductance_keeps_its_sign``), 290 K reference removed from the post (``test_noise_refuses_a_source_at_room_temperature``), temp=-10.15 removed from the deck (post refuses, 1.035 times the noise of 50 ohm at 290 K).
+   * - C8
+     - The tank's wire load was 10 fF on a net that spans four blocks.
+     - minor
+     - Drawn blocks take their wiring from extraction; the routes between blocks are 28 fF a side in qtank_core, from the floorplan in doc/floorplan.md.
+     - ``reach`` and ``ac`` rows after the change (``make trim`` retrims).
+   * - C9
+     - The degeneration resistor had no sizing reason, and the transistors compress 0.65 dB at -45 dBm.
+     - minor
+     - RD is 300 ohm, sized for the -45 dBm swing at slow (the reason is on the schematic). The compression is recorded on transistors.
+     - ``make tone45`` (doc/crossings.md). The model and the p1db row are not built yet.
+   * - C10
+     - The follower's gain into the mixer load is 0.56.
+     - minor
+     - To be carried in the datasheet's receiver budget.
+     - Not yet: the datasheet is not written.
+   * - C11
+     - The README named no prerequisite, the Makefile had no PDK_ROOT default, make pytest failed in a fresh clone, nothing checked the trim table.
+     - minor
+     - Prerequisites in the README, PDK_ROOT defaults to /opt/pdk, make pytest builds the netlists, codes_differing is a row.
+     - ``.ci/run`` on a fresh clone with an empty HOME; ``trim_codes_differing``.
+   * - K1
+     - The kit's svaricap well diode (dsubw, vj = 0.1 V, no tlevc) gives NaN from 52.5 C with a positively biased well.
+     - serious
+     - spice/svaricap_corrected.lib sets vj = 0.3357 V, the maintainers' own value. Only the stand-in and the trim at slow include it. The locked rows at slow stay pending with a tool: reason.
+     - ``make kit-defects`` (doc/kit_defects.md); ``standin`` and ``trim`` at slow.
+   * - K2
+     - The mosvar card's accumulation-resistance noise (racnoise 1) ignores bias: a lone varactor reads 1143 times 4kT Re(Z) at 85 C in the kit-defects deck.
+     - serious
+     - The corrected copy sets racnoise = 2, which agrees with 4kT Re(Z).
+     - ``make kit-defects``; the noise figure through the stand-in.
+   * - K3
+     - The wrapper's well resistor is a noiseless behavioural resistor.
+     - minor
+     - The corrected copy writes it as a plain resistor.
+     - ``make kit-defects`` (its noise against 4kT R).

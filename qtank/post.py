@@ -264,11 +264,30 @@ def kick(folder, freq, span):
     return figures, []
 
 
+# TAIL HEADROOM
+
+def headroom(folder):
+    names = ("drain_p", "drain_n", "source_p", "source_n", "gate", "vdsat_p", "vdsat_n")
+    values = read_values(folder / "headroom.txt", names)
+    margins = {side: values[f"drain_{side}"] - values[f"source_{side}"] - values[f"vdsat_{side}"]
+               for side in ("p", "n")}
+    for side in ("p", "n"):
+        if not values[f"vdsat_{side}"] > 0:
+            raise MeasureError(f"the replica's saturation voltage on the {side} side is {values[f'vdsat_{side}']:.4g} V")
+    figures = {
+        "tail_vds_p_v": values["drain_p"] - values["source_p"],
+        "tail_vds_n_v": values["drain_n"] - values["source_n"],
+        "tail_vdsat_v": max(values["vdsat_p"], values["vdsat_n"]),
+        "tail_margin_mv": 1e3 * min(margins.values()),
+    }
+    return figures, []
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m qtank.post")
-    parser.add_argument("bench", choices=["ac", "admittance", "noise", "function", "power", "kick", "varbank"])
+    parser.add_argument("bench", choices=["ac", "admittance", "noise", "function", "power", "kick", "varbank", "headroom"])
     parser.add_argument("folder", type=Path)
     parser.add_argument("--freq", type=float, default=5.25e9)
     parser.add_argument("--emf", type=float, help="peak source EMF of the tone, V")
@@ -295,6 +314,8 @@ def main(argv=None):
             figures, notes = power(args.folder, args.freq, args.start, args.stop)
         elif args.bench == "varbank":
             figures, notes = varbank(args.folder, args.freq)
+        elif args.bench == "headroom":
+            figures, notes = headroom(args.folder)
         else:
             figures, notes = kick(args.folder, args.freq, args.span)
     except Refused as refusal:

@@ -228,6 +228,33 @@ def test_power_refuses_an_early_window(capsys, cases):
     assert "has not settled" in notes[0]
 
 
+# TAIL HEADROOM
+
+def test_headroom_takes_the_smaller_margin(capsys, cases):
+    code, figures, notes = run(capsys, "headroom", cases / "post_headroom")
+    assert code == 0 and notes == []
+    assert figures["tail_margin_mv"] == pytest.approx(make_cases.HEADROOM_LEAST_MV, abs=1e-6)
+    assert figures["tail_vds_p_v"] == pytest.approx(0.34)
+    assert figures["tail_vds_n_v"] == pytest.approx(0.36)
+
+
+def test_headroom_takes_the_smaller_margin_in_either_order(capsys, scratch):
+    folder = scratch("post_headroom")
+    swapped = dict(make_cases.HEADROOM, drain_p=0.43, drain_n=0.41)
+    (folder / "headroom.txt").write_text(make_cases.headroom_printout(swapped))
+    code, figures, _ = run(capsys, "headroom", folder)
+    assert code == 0
+    assert figures["tail_margin_mv"] == pytest.approx(make_cases.HEADROOM_LEAST_MV, abs=1e-6)
+
+
+def test_headroom_rejects_a_missing_value(capsys, scratch):
+    folder = scratch("post_headroom")
+    text = (folder / "headroom.txt").read_text()
+    (folder / "headroom.txt").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("vdsat_n")))
+    code, figures, notes = run(capsys, "headroom", folder)
+    assert code == 2 and figures == {}
+
+
 # DAMAGED OUTPUTS
 
 MISSING = [(folder, name) for folder, names in {

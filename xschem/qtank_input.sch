@@ -7,7 +7,6 @@ E {}
 T {PORTS} -340 -250 0 0 0.3 0.3 {}
 T {INPUT PAIR P SIDE} 40 -320 0 0 0.3 0.3 {}
 T {INPUT PAIR N SIDE} 740 -320 0 0 0.3 0.3 {}
-T {WIRE LOAD} 40 240 0 0 0.3 0.3 {}
 T {cascode, small drain cap
 on the tank} 440 -130 0 0 0.2 0.2 {}
 T {0.88 mA gives gm near 11.5 mS
@@ -20,10 +19,6 @@ T {matched to XM3} 1140 -130 0 0 0.2 0.2 {}
 T {matched to XM1} 1140 0 0 0 0.2 0.2 {}
 T {matched to XR1} 790 -210 0 1 0.2 0.2 {}
 T {matched to XCX1} 840 140 0 0 0.2 0.2 {}
-T {wire load estimate} 100 360 0 0 0.2 0.2 {}
-T {wire load estimate} 300 360 0 0 0.2 0.2 {}
-T {wire load estimate} 500 360 0 0 0.2 0.2 {}
-T {wire load estimate} 700 360 0 0 0.2 0.2 {}
 N 320 -200 320 -130 {lab=tank_p}
 N 320 -70 320 -50 {lab=x_p}
 N 320 -50 320 -30 {lab=x_p}
@@ -126,10 +121,6 @@ l=7.5u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 100 310 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 300 310 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 500 310 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 700 310 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 -200 0 1 {name=l1 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 280 -100 0 0 {name=l2 sig_type=std_logic lab=vb_cas}
 C {lab_pin.sym} 320 -50 0 0 {name=l3 sig_type=std_logic lab=x_p}
@@ -144,11 +135,3 @@ C {lab_pin.sym} 1030 50 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 0 0 0 {name=l12 sig_type=std_logic lab=g_n}
 C {lab_pin.sym} 820 -230 0 0 {name=l13 sig_type=std_logic lab=vb_in}
 C {lab_pin.sym} 1020 120 0 1 {name=l14 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 100 280 0 0 {name=l15 sig_type=std_logic lab=g_p}
-C {lab_pin.sym} 100 340 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 300 280 0 0 {name=l17 sig_type=std_logic lab=g_n}
-C {lab_pin.sym} 300 340 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 280 0 0 {name=l19 sig_type=std_logic lab=x_p}
-C {lab_pin.sym} 500 340 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 280 0 0 {name=l21 sig_type=std_logic lab=x_n}
-C {lab_pin.sym} 700 340 0 0 {name=l22 sig_type=std_logic lab=vss}

@@ -4,11 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {WIRE LOAD} 340 -660 0 0 0.4 0.4 {}
-T {wire load estimate} 350 -420 0 0 0.2 0.2 {}
-T {wire load estimate} 550 -420 0 0 0.2 0.2 {}
-T {wire load estimate} 750 -420 0 0 0.2 0.2 {}
-T {wire load estimate} 950 -420 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PAIR} 2400 -740 0 0 0.4 0.4 {}
 T {gm near 20 mS at 2.2 mA, wide
 enough to keep the tails out of triode} 2340 -625 0 0 0.2 0.2 {}
@@ -16,7 +11,7 @@ T {matched to M5} 2750 -615 0 0 0.2 0.2 {}
 T {300 ohm between split sources,
 linear to a -45 dBm swing at slow} 2490 -410 0 0 0.2 0.2 {}
 T {RISING-LOSS BRANCH} 3200 -740 0 0 0.4 0.4 {}
-T {10 ohm each, rppd so the branch
+T {19 ohm each, rppd so the branch
 loss holds from -20 to 85 C} 3420 -570 0 0 0.2 0.2 {}
 T {svaricap held in accumulation (well at vss),
 its C moves 4 % against the cmim's 10 %} 3420 -450 0 0 0.2 0.2 {}
@@ -64,14 +59,6 @@ T {as R1P} 4780 230 0 0 0.2 0.2 {}
 T {as T0P} 5280 -20 0 0 0.2 0.2 {}
 T {as S0P} 5280 120 0 0 0.2 0.2 {}
 T {as R0P} 5280 230 0 0 0.2 0.2 {}
-N 400 -530 400 -560 {lab=s_p}
-N 400 -470 400 -440 {lab=vss}
-N 600 -530 600 -560 {lab=s_n}
-N 600 -470 600 -440 {lab=vss}
-N 800 -530 800 -560 {lab=tank_p}
-N 800 -470 800 -440 {lab=vss}
-N 1000 -530 1000 -560 {lab=tank_n}
-N 1000 -470 1000 -440 {lab=vss}
 N 2470 -530 2470 -570 {lab=tank_p}
 N 2470 -500 2570 -500 {lab=vss}
 N 2470 -470 2470 -430 {lab=s_p}
@@ -466,18 +453,6 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cpara.sym} 400 -500 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 600 -500 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 800 -500 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 -500 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 -560 0 0 {name=l1 sig_type=std_logic lab=s_p}
-C {lab_pin.sym} 400 -440 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 -560 0 0 {name=l3 sig_type=std_logic lab=s_n}
-C {lab_pin.sym} 600 -440 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 -560 0 0 {name=l5 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 800 -440 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 -560 0 0 {name=l7 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 1000 -440 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2470 -570 0 1 {name=l9 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 2430 -500 0 0 {name=l10 sig_type=std_logic lab=tank_n}
 C {lab_pin.sym} 2570 -500 0 1 {name=l11 sig_type=std_logic lab=vss}
@@ -549,7 +524,7 @@ C {lab_pin.sym} 5080 140 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5220 140 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5120 200 0 0 {name=l81 sig_type=std_logic lab=r0n}
 C {sg13g2_pr/rppd.sym} 3300 -530 0 0 {name=RBP
-w=20e-6
+w=10.4e-6
 l=1e-6
 model=rppd
 body=vss
@@ -558,7 +533,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 3500 -530 0 0 {name=RBN
-w=20e-6
+w=10.4e-6
 l=1e-6
 model=rppd
 body=vss
@@ -570,7 +545,7 @@ C {sg13g2_pr/sg13_svaricap.sym} 3400 -400 0 0 {name=VB
 model=sg13_hv_svaricap
 w=9.74u
 l=0.8u
-Nx=8
+Nx=6
 spiceprefix=X
 }
 C {lab_pin.sym} 3300 -560 0 0 {name=l15 sig_type=std_logic lab=tank_p}

@@ -277,29 +277,3 @@ C {lab_pin.sym} 2150 -250 0 0 {name=l23 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2150 -40 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 60 0 0 {name=l25 sig_type=std_logic lab=vb_var}
 C {lab_pin.sym} 2270 60 0 1 {name=l26 sig_type=std_logic lab=vb_var}
-T {WIRE LOADS} 0 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=lw1a sig_type=std_logic lab=g0p}
-C {lab_pin.sym} 0 530 0 0 {name=lw1b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 500 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 470 0 0 {name=lw2a sig_type=std_logic lab=g0n}
-C {lab_pin.sym} 120 530 0 0 {name=lw2b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 500 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 470 0 0 {name=lw3a sig_type=std_logic lab=g1p}
-C {lab_pin.sym} 240 530 0 0 {name=lw3b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 500 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 470 0 0 {name=lw4a sig_type=std_logic lab=g1n}
-C {lab_pin.sym} 360 530 0 0 {name=lw4b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 500 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 470 0 0 {name=lw5a sig_type=std_logic lab=g2p}
-C {lab_pin.sym} 480 530 0 0 {name=lw5b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 470 0 0 {name=lw6a sig_type=std_logic lab=g2n}
-C {lab_pin.sym} 600 530 0 0 {name=lw6b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 500 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 470 0 0 {name=lw7a sig_type=std_logic lab=gfp}
-C {lab_pin.sym} 720 530 0 0 {name=lw7b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 500 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 470 0 0 {name=lw8a sig_type=std_logic lab=gfn}
-C {lab_pin.sym} 840 530 0 0 {name=lw8b sig_type=std_logic lab=vss}
-T {estimated wire loads, 5f a net} 0 560 0 0 0.2 0.2 {}

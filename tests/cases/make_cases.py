@@ -327,6 +327,18 @@ def power_deck_tables():
     }
 
 
+# TAIL HEADROOM
+# p side 40 mV above its knee, n side 60 mV, so the least margin is the p side's
+
+HEADROOM = {"drain_p": 0.41, "drain_n": 0.43, "source_p": 0.07, "source_n": 0.07, "gate": 0.45,
+            "vdsat_p": 0.30, "vdsat_n": 0.30}
+HEADROOM_LEAST_MV = 40.0
+
+
+def headroom_printout(values=HEADROOM):
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
 def deck_cases():
     folders = {
         "post_ac": ac_deck_tables(NARROW),
@@ -339,6 +351,7 @@ def deck_cases():
         "post_function_unsettled": function_deck_tables(slow=True),
         "post_kick": kick_deck_tables(),
         "post_power": power_deck_tables(),
+        "post_headroom": {"headroom.txt": headroom_printout()},
     }
     return {f"{folder}/{name}": text for folder, files in folders.items() for name, text in files.items()}
 

@@ -1,0 +1,214 @@
+import os
+import re
+import subprocess
+from collections import defaultdict
+from pathlib import Path
+
+import pya
+
+LABELLED = {1, 5, 31, 40, 46, 8, 10, 30, 50, 67, 126, 134}  # GDS layers whose texts name nets
+METALS = {8, 10, 30, 50, 67, 126, 134}
+LETTERS = {
+    "sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
+    "rppd": "R", "rhigh": "R", "rsil": "R",
+    "cap_cmim": "C", "sg13_hv_svaricap": "C",
+}
+SCALES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}  # to fF
+
+
+def fail(message):
+    raise RuntimeError(f"extracted.py: {cell}: {message}")
+
+
+def run(command, log, folder):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"{command[0]} exited with {result.returncode}, see {log}")
+
+
+def size(value):
+    return f"{value:.6g}u"
+
+
+# INPUTS
+root = Path.cwd()
+pdk = Path(os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set"))
+gds = root / "build" / "gds" / f"{cell}.gds"
+schematic = root / "build" / "xschem" / f"{cell}.spice"
+target = root / out
+work = target.parent / cell
+work.mkdir(parents=True, exist_ok=True)
+target.unlink(missing_ok=True)
+for path in (gds, schematic):
+    if not path.is_file():
+        fail(f"{path} is missing")
+
+# SCHEMATIC FOR THE KIT'S LVS
+# The kit's reader only makes devices of M, R and C lines, so every X line becomes one of those.
+# The estimated wire loads (cparasitic) are not drawn and are left out.
+ports = None
+lines = []
+for line in schematic.read_text().splitlines():
+    words = line.split()
+    if words[:2] == [".subckt", cell]:
+        ports = words[2:]
+    if words and words[0][0] in "Xx":
+        model = next((word for word in words[1:] if "=" not in word and word in LETTERS or word == "cparasitic"), None)
+        if model is None:
+            fail(f"no kit device in '{line}'")
+        if model == "cparasitic":
+            continue
+        line = LETTERS[model] + line[1:]
+    lines.append(line)
+if not ports:
+    fail(f"{schematic} has no .subckt {cell}")
+reference = work / f"{cell}_lvs.spice"
+reference.write_text("\n".join(lines) + "\n")
+
+# KIT LVS
+lvs_folder = work / "lvs"
+run(["python3", str(pdk / "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"), f"--layout={gds}", f"--netlist={reference}",
+     f"--topcell={cell}", f"--run_dir={lvs_folder}"], work / "lvs.log", work)
+lvsdb = lvs_folder / f"{cell}.lvsdb"
+if not lvsdb.is_file():
+    fail(f"the kit's LVS wrote no {lvsdb}")
+database = pya.LayoutVsSchematic()
+database.read(str(lvsdb))
+xref = database.xref()
+pairs = [pair for pair in xref.each_circuit_pair() if pair.first() and pair.first().name == cell]
+if len(pairs) != 1 or pairs[0].status() != pya.NetlistCrossReference.Match:
+    fail(f"the kit's LVS does not match the layout to the schematic, see {work / 'lvs.log'}")
+
+# DEVICES
+# Each device takes the name of its schematic twin. A combined MOS keeps its finger count as ng.
+devices = []
+nets = set()
+for pair in xref.each_device_pair(pairs[0]):
+    drawn, wanted = pair.first(), pair.second()
+    if pair.status() != pya.NetlistCrossReference.Match or not drawn or not wanted:
+        fail(f"device {drawn.expanded_name() if drawn else wanted.name} is not paired")
+    kind = drawn.device_class()
+    model = kind.name.lower()
+    terminals = {}
+    for definition in kind.terminal_definitions():
+        net = drawn.net_for_terminal(definition.id())
+        if net is None or not net.name or net.name.startswith("$"):  # the deck names unlabelled nets $N
+            fail(f"device {wanted.name} has an unnamed net on {definition.name}; label that net in the layout")
+        terminals[definition.name] = net.name
+    values = {definition.name: drawn.parameter(definition.id()) for definition in kind.parameter_definitions()}
+    if LETTERS.get(model) == "M":
+        nodes = [terminals[name] for name in ("D", "G", "S", "B")]
+        fingers = 1 + len(list(drawn.each_combined_abstract()))
+        parameters = f"w={size(values['W'])} l={size(values['L'])} ng={fingers} m=1"
+    elif LETTERS.get(model) == "R":
+        nodes = list(terminals.values())
+        parameters = f"w={size(values['w'])} l={size(values['l'])} m=1 b={values['b']:g}"
+    elif model == "cap_cmim":
+        nodes = [terminals["mim_top"], terminals["mim_btm"]]
+        parameters = f"w={size(values['w'])} l={size(values['l'])} m=1"
+    elif model == "sg13_hv_svaricap":
+        nodes = [terminals[name] for name in ("G1", "W", "G2", "SUB")]
+        parameters = f"w={size(values['w'])} l={size(values['l'])} Nx={values['Nx']:g}"
+    else:
+        fail(f"no netlist form for the kit device {kind.name}")
+    nets.update(nodes)
+    devices.append(f"X{wanted.name} {' '.join(nodes)} {model} {parameters}")
+if not devices:
+    fail("the kit's LVS found no device")
+missing = [port for port in ports if port not in nets]
+if missing:
+    fail(f"the ports {' '.join(missing)} are on no device")
+
+# FLAT LAYOUT FOR MAGIC
+# Magic finds devices only where their layers share a cell, so the cell is flattened first.
+# Pin and text shapes are dropped because Magic takes them for metal, and only the top cell's labels are kept.
+layout = pya.Layout()
+layout.read(str(gds))
+top = layout.cell(cell) or fail(f"{gds} has no cell {cell}")
+for index in top.called_cells():
+    for layer in layout.layer_indexes():
+        if layout.get_info(layer).layer in LABELLED:
+            layout.cell(index).shapes(layer).clear(pya.Shapes.STexts)
+top.flatten(True)
+for layer in layout.layer_indexes():
+    info = layout.get_info(layer)
+    if info.layer in METALS and info.datatype in (2, 25):
+        top.shapes(layer).clear(pya.Shapes.SBoxes | pya.Shapes.SPolygons | pya.Shapes.SPaths)
+layout.write(str(work / "flat.gds"))
+
+# MAGIC CAPACITANCE
+script = work / "magic.tcl"
+script.write_text(f"""crashbackups stop
+if {{[catch {{
+drc off
+gds read flat.gds
+if {{[cellname list exists {cell}] eq 0}} {{ error {{the cell was not read}} }}
+load {cell}
+select top cell
+expand
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extract no resistance
+extract do aliases
+extract all
+ext2spice -o magic.spice
+}} problem]}} {{ puts "Error: $problem"; exit 1 }}
+puts "MAGIC DONE"
+quit -noprompt
+""")
+for stale in ("magic.spice", f"{cell}.ext"):
+    (work / stale).unlink(missing_ok=True)
+run(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"), str(script)],
+    work / "magic.log", work)
+if "MAGIC DONE" not in (work / "magic.log").read_text() or not (work / "magic.spice").is_file():
+    fail(f"Magic did not finish, see {work / 'magic.log'}")
+
+# Magic gives each resistor body a node of its own. Its capacitance is split between the two ends.
+bodies = {}
+for line in (work / f"{cell}.ext").read_text().splitlines():
+    if line.startswith("device rsubckt "):
+        names = re.findall(r'"([^"]+)"', line)
+        if len(names) != 4:
+            fail(f"cannot read the resistor in '{line}'")
+        bodies[names[1]] = (names[2], names[3])
+
+coupling = defaultdict(float)
+magic_total = 0.0
+for line in (work / "magic.spice").read_text().splitlines():
+    words = line.split()
+    if not words or words[0][0] not in "Cc":
+        continue
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnu]?)", words[3]) if len(words) > 3 else None
+    if not match:
+        fail(f"cannot read the capacitor '{line}'")
+    farads = float(match[1]) * (SCALES[match[2]] if match[2] else 1e15)
+    if words[1] == words[2] or farads <= 0:
+        continue
+    magic_total += farads
+    ends = [bodies.get(node, (node,)) for node in words[1:3]]
+    share = farads / (len(ends[0]) * len(ends[1]))
+    for first in ends[0]:
+        for second in ends[1]:
+            for node in (first, second):
+                if node not in nets:
+                    fail(f"Magic's node {node} is no net of the kit's LVS; label that net in the layout")
+            if first != second:
+                coupling[tuple(sorted((first, second)))] += share
+if not coupling:
+    fail(f"Magic found no capacitance, see {work / 'magic.log'}")
+
+# NETLIST
+kept = sum(coupling.values())
+text = [f"* {cell}: devices and nets from the kit's KLayout LVS, wiring capacitance from Magic, written by layout/extracted.py",
+        f"* Magic: {magic_total:.2f} fF, kept here: {kept:.2f} fF",
+        f".subckt {cell} {' '.join(ports)}", *devices]
+text += [f"Cw{number} {first} {second} {farads:.6g}f" for number, ((first, second), farads) in enumerate(sorted(coupling.items()))]
+text += [f".ends {cell}", ""]
+partial = target.with_suffix(".part")
+partial.write_text("\n".join(text))
+partial.rename(target)
+print(f"{target}: {len(devices)} devices, {len(coupling)} capacitors, {kept:.2f} of Magic's {magic_total:.2f} fF")

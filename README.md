@@ -12,71 +12,70 @@ macaw-qtank is a 5.25 GHz differential low-noise amplifier for a direct-conversi
  iref --> qtank_bias --> vb_in, vb_cas, vb_tail, vb_var, vb_buf
 ```
 
+The Q-enhancement pair (40 um, 300 ohm between its split sources) cancels about 2.1 mS of the tank's 2.3 mS differential loss at the trimmed code. Its tails copy a reference diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so the tail current rises where the pair is weaker (hot, ff, wcs). The DAC then spans only the residual spread: 0.96 mA a side is always on and one LSB is 88 uA. The rising-loss branch that holds the admittance positive up to 7 GHz is a varactor held in accumulation with rppd series resistors, because a cmim branch moved the tank loss by 35 % over the corners.
+
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, lumped inductors with Q = 10) in `signoff run signoff/qtank.toml`, at the codes of `spice/trim.spice`. Slow and fast run with the typical codes, because only tt is trimmed so far. No layout is drawn yet.
+RESULTS_TABLE
 
-| Row | Limit | tt | slow (ss, 1.14 V, 85 C) | fast (ff, 1.26 V, -20 C) |
-|---|---|---|---|---|
-| gain (ac) | at least 35 dB | 37.2 dB | no value (kit model) | 31.2 dB |
-| bandwidth (ac) | at most 80 MHz | 62.0 MHz | no value (kit model) | 145.2 MHz |
-| reach | at most 10 MHz | 5.3 MHz | no value (kit model) | 5.8 MHz |
-| noise figure | at most 6 dB | 5.22 dB | no value (kit model) | 4.15 dB |
-| admittance, least Re(Y) 4 to 7 GHz | at least 0 | 172 uS | no value (kit model) | -433 uS |
-| kick decay in 30 ns | at least 20 dB | 50.9 dB | no value (kit model) | -0.01 dB (oscillates) |
-| power | at most 10 mW at tt | 8.40 mW | | |
-| function, tone gain from power-up | at least 35 dB | 37.0 dB | no value (kit model) | 61 dB (oscillates) |
-| p1db (model) | at least -45 dBm | model not built | | |
-| model agreement | at most 2 dB | model not built | | |
-| bandwidth stretch | at most 40 MHz | 62.0 MHz, missed | no value (kit model) | 145.2 MHz, missed |
-| S11 stretch, worst 5.15 to 5.35 GHz | at most -10 dB | -4.8 dB, missed | no value (kit model) | -1.9 dB, missed |
-| centre spread, 20 mismatch samples | sigma | 4.0 MHz | | |
-| bandwidth spread, 20 mismatch samples | sigma | 11.4 MHz | | |
-
-"No value (kit model)" means the run fails: the kit's sg13_hv_svaricap well diode gives NaN in ngspice 45 from 60 C upwards (doc/design_review.rst, S-slow). At fast the typical codes leave the tank with net negative conductance, so it oscillates until that corner is trimmed. Every open row is listed with its reason in `signoff/pending`, which CI prints.
+"Schematic" means the xschem netlists with estimated wire loads and the kit's models. "Extracted" means the block's drawn layout through `signoff`'s extraction, the other blocks as schematics. The kit's varactor model gives NaN above 52.5 C, so every slow figure comes from the stand-in: the same decks and post code with `spice/svaricap_corrected.lib` included ahead of the kit (`standin` bench, `doc/kit_defects.md`). Every open row is listed with its reason in `signoff/pending`, which CI prints.
 
 ![AC response at tt](doc/ac_response.png)
 
-The response above is from `make response` (schematic, tt, trimmed codes).
+The response above is from `make response` (tt, committed codes).
 
 ### Trim codes
 
-| Corner | Q code | coarse code | vtune | result |
-|---|---|---|---|---|
-| tt | 10 | 5 | 0.6000 V | 5.2484 GHz, 62.0 MHz, 37.2 dB (`make trim`) |
-| slow | 10 | 5 | 0.6000 V | typical codes, not trimmed |
-| fast | 10 | 5 | 0.6000 V | typical codes, not trimmed |
+TRIM_TABLE
+
+`make trim` writes these codes into `spice/trim.spice` from the `trim` bench at each corner. In CI the same bench searches again and the row `trim_codes_differing` fails when a committed code is stale.
+
+### Mismatch and crossings
+
+MISMATCH_TEXT
+
+The crossings of the specification's ranges (`make crossings`, `make tone45`) are recorded in `doc/crossings.md`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench at the tt, slow and fast corners and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
 
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/qtank.toml` | models | every row of the specification on the whole LNA, the drawn blocks extracted |
+| `signoff/qtank_input.toml` | analog | DRC, LVS and the noise figure with qtank_input extracted |
+
 ## Getting started
 
-Two commands do the whole set-up on a fresh machine (Python packages of `requirements.txt`, netlists from the xschem sources):
+The prerequisites are ngspice 45, xschem, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), `signoff`, and Python 3.11 with the packages of `requirements.txt`, which `make setup` installs.
 
-- `make response` trims the typical corner, writes `spice/trim.spice` and plots the AC response to `doc/ac_response.png` (about 1 minute).
-- `make test` runs the Python tests and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) calls it.
+- `make test` builds the netlists and layouts, runs the Python tests and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) calls it.
+- `make trim` trims all three corners and rewrites `spice/trim.spice` (about 1 minute).
+- `make response` plots the AC response at the committed tt codes to `doc/ac_response.png`.
+- `make layout` writes the GDS of each drawn block under `build/gds/`, and `make layout-png` the pictures in `doc/`.
+- One bench at one corner while designing: `make kick CORNER=fast` (any of ac, noise, admittance, kick, power, function, reach, varbank, headroom).
+- Outside CI: `make crossings`, `make tone45` and `make kit-defects`.
 
-One bench at one corner while designing: `make kick CORNER=fast` (any of ac, noise, admittance, kick, power, function, reach, varbank). The whole of `.ci/run` took 74 s on 8 cores in a fresh clone with an empty HOME (`make test` 1 min 14 s, of which `signoff run` about 55 s).
+CI_TIME
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: qtank_input, qtank_qenh, qtank_varbank, qtank_bias, qtank_buffer |
-| `spice/` | qtank_core, qtank_lna with the Q = 10 inductor model and the mixer load, the generated trim table |
-| `benches/` | ngspice testbenches, the shared fixture and the reach command |
-| `qtank/` | measurements, trim, the ngspice runner for trim and reach, plots |
-| `tests/` | tests of the measurements and trim on ideal RLC responses (`tests/cases/`), the planted fault (`tests/faults/`) |
-| `signoff/` | the configuration, the copy of the locked limits, the open items |
-| `doc/` | design review table, design failures, plots |
+| `spice/` | qtank_core with the routes between blocks, qtank_lna with the Q = 10 inductor model and the mixer load, the generated trim table, the corrected varactor model for the stand-in |
+| `layout/` | KLayout scripts of the drawn blocks |
+| `benches/` | ngspice testbenches, the shared fixture, the trim, reach and stand-in command benches, the configurations for the crossings and the -45 dBm tone |
+| `qtank/` | measurements, trim, the ngspice runner for the command benches, plots |
+| `tests/` | tests of the measurements, post code and trim on ideal RLC cases (`tests/cases/`), the planted faults (`tests/faults/`) |
+| `signoff/` | the configurations, the copies of the locked limits, the open items |
+| `doc/` | design review table, design failures, kit defects, floorplan, crossings, plots |
 
 ## Departures from the plan
 
 - The cascode gates sit on filtered vdd (XRC, XCC) instead of a replica. A replica stack of the input and cascode devices needs about 1.15 V, which a PMOS mirror cannot give at 1.14 V.
 - vb_var is driven by a complementary source follower instead of a plain divider, because about 7 pF of varactor gates must settle after power-up (doc/design_failures.md).
-- The DAC has 14 always-on units of 0.1 mA a side plus 1, 2, 4 and 8 switched units, so the tail spans 1.4 to 2.9 mA a side instead of 0.5 to 2 times the typical current. The halved step keeps two codes inside the window at tt, and the range is the cost.
-- The rising-loss branch carries about 2.4 mS a side at tt instead of 1.8 mS, which keeps the least admittance near the centre at tt.
-- The input pair is 100 um wide at 0.88 mA a side with a gate-source cap_cmim, so that gm stays near 11 mS and the 3 nH match resonates near 5.2 GHz.
-- The buffer sinks about 0.43 mA a side instead of 0.4 mA, so that it stays on at -45 dBm into the mixer load.
+- The rising-loss branch is a sg13_hv_svaricap in accumulation with two 10 ohm rppd resistors instead of a series R and cap_cmim, because its loss then holds over the corners.
+- The tail reference is the iref diode degenerated with rsil against the tails' rppd, with a bleed resistor, instead of a Widlar leg. A Widlar leg with an rppd resistor gave no net tracking, because the resistor's corner cancelled the mobility term (doc/design_failures.md).
+- The input pair carries about 1 mA a side, more than the plan's 0.88 mA, to hold the noise figure at slow.
+- The buffer sinks about 0.4 mA a side, so that it stays on at -45 dBm into the mixer load.
