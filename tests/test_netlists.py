@@ -27,9 +27,17 @@ def test_mos_junctions_come_from_the_kit_wrapper(cell):
             assert float(given.get(junction, "0")) == 0, f"{cell} {name} sets {junction}"
 
 
+# A drawn cell takes its wiring from extraction, so only the others carry estimates.
+DRAWN = {path.stem for path in (ROOT / "layout").glob("qtank_*.py")}
+WIRE_LOAD = r"(?im)^x\S+ \S+ \S+ cparasitic C=\d"
+
+
 @pytest.mark.parametrize("cell", CELLS)
-def test_every_cell_has_wire_loads(cell):
-    assert re.search(r"(?im)^x\S+ \S+ \S+ cparasitic C=\d", netlist(cell)), f"{cell} has no cap_cpara wire load"
+def test_undrawn_cells_have_wire_loads(cell):
+    if cell in DRAWN:
+        assert not re.search(WIRE_LOAD, netlist(cell)), f"{cell} is drawn but keeps estimated wire loads"
+    else:
+        assert re.search(WIRE_LOAD, netlist(cell)), f"{cell} has no cap_cpara wire load"
 
 
 def test_no_multiplier_on_own_subcircuits():
