@@ -64,7 +64,7 @@ TRIM_RUNS ?= build/signoff/qtank.sim.trim/spec/trim
 TRIM_CORNERS ?= tt slow fast
 TRIM_TABLE ?= spice/trim.spice
 
-trim: setup netlists
+trim: setup netlists layout extracted
 	rm -rf build/trim
 	mkdir -p build/trim
 	failed=""; for corner in $(TRIM_CORNERS); do \
@@ -76,7 +76,7 @@ trim: setup netlists
 	$(PYTHON) -m qtank.trim $(TRIM_CORNERS:%=build/trim/%.json) --out $(TRIM_TABLE) \
 		$(if $(filter-out $(TRIM_CORNERS),tt slow fast),--keep)
 
-response: setup netlists
+response: setup netlists layout extracted
 	signoff sim signoff/qtank.toml ac --corner tt --samples 0
 	$(PYTHON) -m qtank.plot build/signoff/qtank.sim.ac/spec/ac/tt/ac.txt --out doc/ac_response.png
 
@@ -94,7 +94,7 @@ kit-defects: setup netlists
 # The trim bench at each crossing of the specification's ranges, outside CI (doc/crossings.md)
 CROSSINGS = slow_cold fast_hot slow_bcs fast_wcs
 
-crossings: setup netlists
+crossings: setup netlists layout extracted
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml trim --corner $$corner > build/crossings/$$corner.log 2>&1; \
@@ -103,7 +103,7 @@ crossings: setup netlists
 
 # COMPRESSION ON TRANSISTORS
 # -45 against -60 dBm at each corner, outside CI (doc/crossings.md); slow through the stand-in
-tone45: setup netlists
+tone45: setup netlists layout extracted
 	mkdir -p build/tone45
 	for corner in tt fast; do \
 		for bench in tone45 function; do \
@@ -129,7 +129,7 @@ signoff: netlists layout extracted
 
 # BENCHES
 # One bench at one corner while designing, for example: make kick CORNER=slow
-ac noise admittance kick power function reach varbank headroom: setup netlists
+ac noise admittance kick power function reach varbank headroom: setup netlists layout extracted
 	signoff sim signoff/qtank.toml $@ --corner $(CORNER)
 
 clean:
