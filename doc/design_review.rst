@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. The reviewers worked concrete cases by reading and arithmetic and reported only faults they could show. A second reading of the revised plan added cases S1 to S4. The table keeps every finding with the test or run that covers it as the project stands now. Figures are from ``signoff run signoff/qtank.toml`` on the schematic unless a row says that a run was made by hand. "Not yet run" means the covering run belongs to the corner work and has not been made.
+The plan was reviewed before any design work. The reviewers worked concrete cases by reading and arithmetic and reported only faults they could show. A second reading of the revised plan added cases S1 to S4. The table keeps every finding with the test or run that covers it as the project stands now. Figures are from ``signoff run signoff/qtank.toml`` with the three drawn blocks extracted, unless a row says that a run was made by hand. "Not yet run" means the covering run belongs to the corner work and has not been made.
 
 Severity: serious means a binding row fails at some corner as planned. Minor means margin is lost but no row fails on its own.
 
@@ -112,12 +112,12 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - S2
      - One DAC step is wider than the window that trim accepts at fast.
      - serious
-     - The tails are set by a reference that tracks the corner (C1), and one LSB is 88 uA on 0.96 mA always-on.
+     - The tails are set by a reference that tracks the corner (C1), and one LSB is 75 uA on 0.93 mA always-on. The step is at most 12.5 MHz at tt, slow and fast.
      - ``trim`` bench at every corner prints step_mhz, held at 15 MHz or less by ``trim_step``; ``make crossings`` for the crossings.
    * - S3
      - The rising-loss branch is too small to keep the admittance positive at fast.
      - serious
-     - The branch is now a varactor held in accumulation with rppd series resistors, whose loss barely moves with the corner, sized at the corner with the least (C1 note in doc/design_failures.md).
+     - The branch is now a varactor held in accumulation with rppd series resistors, whose loss barely moves with the corner, sized at the corner with the least (C1 note in doc/design_failures.md). With the blocks extracted the pair's source nodes bypassed 300 ohm of degeneration near 7 GHz, so the degeneration is now 250 ohm with 22 ohm branch resistors (doc/design_failures.md). Least Re(Y) 93, 41 and 130 uS at tt, slow and fast.
      - ``admittance`` at tt and fast (``admittance_tt_fast``), the stand-in at slow (``standin_admittance``), 20 mismatch samples (``admittance_mismatch``).
    * - S4
      - The DAC range ignores the loss branch's corner spread, so slow cannot be trimmed.
@@ -132,7 +132,7 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - C1
      - The Q DAC cannot reach the corners: 58 % of the tail is always on and a fixed mirror holds it, while the pair's conductance follows mobility. Fast oscillates from code 2, slow needs 4 units beyond code 15.
      - serious
-     - The spread came mostly from the cmim rising-loss branch (C R^2 loss, plus or minus 35 % with the passives), which is replaced. The tails copy a diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so they rise at hot, ff and wcs. Always-on 0.96 mA (at most 0.47 of the trimmed current at tt, slow and fast), LSB 88 uA.
+     - The spread came mostly from the cmim rising-loss branch (C R^2 loss, plus or minus 35 % with the passives), which is replaced. The tails copy a diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so they rise at hot, ff and wcs. Always-on 0.93 mA (at most 0.49 of the trimmed current at tt, slow and fast), LSB 75 uA. The trimmed codes are 14, 13 and 13, so the window is narrow.
      - ``trim`` bench at tt, slow and fast (codes, step_mhz, spare codes, codes_differing); ``make crossings``, which misses at ff with wcs passives (``crossing_fast_wcs`` in signoff/pending).
    * - C2
      - The Q tails leave saturation at 1.14 V.
@@ -153,7 +153,7 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - Supply power was averaged while the bias settled.
      - minor
      - Power, function and kick measure from 100 ns, once every bias node and varactor gate is within 0.5 % of its operating point, and print bias_settle_pct.
-     - ``power`` bench (8.7 mW at tt); ``test_power_refuses_an_early_window``.
+     - ``power`` bench (8.26 mW at tt); ``test_power_refuses_an_early_window``.
    * - C6
      - The kick landed on a moving bias and rang the tank at only 2.2 mV.
      - minor
@@ -172,7 +172,7 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - C9
      - The degeneration resistor had no sizing reason, and the transistors compress 0.65 dB at -45 dBm.
      - minor
-     - RD is 300 ohm, sized for the -45 dBm swing at slow (the reason is on the schematic). The compression is recorded on transistors.
+     - RD is 250 ohm. Less would let one DAC step move the bandwidth by more than 15 MHz, more lets Re(Y) fall below zero near 7 GHz at slow (the reason is on the schematic). The compression is recorded on transistors.
      - ``make tone45`` (doc/crossings.md). The model and the p1db row are not built yet.
    * - C10
      - The follower's gain into the mixer load is 0.56.

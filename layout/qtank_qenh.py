@@ -210,17 +210,17 @@ def middle_source(columns, source):
 
 # TAIL ROWS
 # group, switch gate, fingers of each slot: P outer left, N inner left, N inner right, P outer right.
-# Each group sits ABBA about x = 0; a 7-finger side is split 4 + 3.
+# Each group sits ABBA about x = 0; the always-on 74 fingers a side are 38 in one row and 36 in the other.
 ROWS = [
     ("0", "vdd", (19, 19, 19, 19)),
-    ("0", "vdd", (19, 19, 19, 19)),
-    ("4", "q3", (14, 14, 14, 14)),
-    ("4", "q3", (14, 14, 14, 14)),
-    ("3", "q2", (14, 14, 14, 14)),
-    ("2", "q1", (7, 7, 7, 7)),
-    ("1", "q0", (4, 3, 4, 3)),
+    ("0", "vdd", (18, 18, 18, 18)),
+    ("4", "q3", (12, 12, 12, 12)),
+    ("4", "q3", (12, 12, 12, 12)),
+    ("3", "q2", (12, 12, 12, 12)),
+    ("2", "q1", (6, 6, 6, 6)),
+    ("1", "q0", (3, 3, 3, 3)),
 ]
-RES_WIDTH = {"0": 6.3, "1": 0.58, "2": 1.16, "3": 2.32, "4": 4.65}
+RES_WIDTH = {"0": 6.13, "1": 0.5, "2": 0.99, "3": 1.99, "4": 3.99}
 TWO_ROWS = {group for group, _, _ in ROWS if sum(1 for row in ROWS if row[0] == group) > 1}
 
 # The P slots of every mirror row sit at the same outer edges, so s_p drops onto one straight
@@ -375,7 +375,7 @@ Y_VARICAP = pair_strip + 2.5
 vb_trans = pya.DTrans(pya.DTrans.R270, pya.DVector(-outline.center().x, Y_VARICAP - outline.bottom))
 g1, well, g2 = place(varicap, vb_trans)
 vb_box = vb_trans * varicap.dbbox()
-loss = pcell("rppd", w="10.4u", l="1u", b="0")
+loss = pcell("rppd", w="9u", l="1u", b="0")
 TANK_X = pair_half + GAP + width("0.13u", 2) + 1.0
 for sign, net, rot, gate in ((-1, "tank_n", pya.DTrans.R90, g1), (1, "tank_p", pya.DTrans.R270, g2)):
     shape = pya.DTrans(rot, 0, 0) * loss.dbbox()
@@ -452,8 +452,8 @@ box("Metal4", -SP_TRACK - 0.15, Y_JOIN - 0.15, SP_TRACK + 0.15, Y_JOIN + 0.15)
 
 # SPLIT-SOURCE RESISTOR
 # RD stands on the axis between the s_n strap of the first mirror row and the middle s_p drop.
-split = pcell("rppd", w="1u", l="0.9u", b="0")
-low_pin, high_pin = sorted(place(split, pya.DTrans(pya.DVector(-0.5, 3.3))), key=lambda b: b.center().y)
+split = pcell("rppd", w="1.2u", l="0.9u", b="0")
+low_pin, high_pin = sorted(place(split, pya.DTrans(pya.DVector(-0.6, 3.3))), key=lambda b: b.center().y)
 via1(0.0, low_pin.center().y)
 box("Metal2", -0.15, T_LEVEL["s"], 0.15, low_pin.center().y + 0.15)
 via1(0.0, high_pin.center().y)

@@ -26,6 +26,7 @@ GROUPS = [
     ("1", 21.9, 4, "2.55u", "c1"),
 ]
 CONTROL_X = {"c1": -1.5, "c2": 1.5, "c0": -0.5, "vtune": 0.5}
+FIXED = 4.03  # side (um) of each fixed cap, 25 fF; one pair above the bank and one below, so the centroid stays put
 
 ROW_GAP = 3.0
 DUMMY_ROW = 3.2
@@ -122,7 +123,8 @@ def varactor(nx, y):
 
 
 # ROWS
-heights = [DUMMY_ROW] + [side + 1.2 for _, side, _, _, _ in GROUPS] + [DUMMY_ROW]
+heights = [FIXED + 1.2, DUMMY_ROW] + [side + 1.2 for _, side, _, _, _ in GROUPS] + [DUMMY_ROW, FIXED + 1.2]
+FIRST_GROUP = 2
 edge = (sum(heights) + ROW_GAP * (len(heights) + 1)) / 2
 centres = []
 separators = [edge - ROW_GAP / 2]
@@ -138,17 +140,36 @@ for sign in (-1, 1):
 for ys in separators:
     ptap(-RING, ys - 0.5, RING, ys + 0.5)
 
+# FIXED CAPS
+# Top plate on the tank bus, bottom plate down the stack to the separator between this row and its dummy row
+fixed = pcell("cmim", {"w": f"{FIXED}u", "l": f"{FIXED}u"})
+for index, inner in ((0, 1), (len(heights) - 1, len(heights) - 1)):
+    yc = centres[index]
+    rail = separators[inner]
+    for sign in (-1, 1):
+        x_inner = sign * CAP_EDGE
+        x_outer = sign * (CAP_EDGE + FIXED)
+        place(fixed, pya.DTrans(pya.DVector(min(x_inner, x_outer), yc - FIXED / 2)))
+        s1, s2 = sign * STACK[0], sign * STACK[1]
+        rect(METAL5, x_inner - sign * 0.6, yc - 1.2, s1, yc + 1.2)
+        for via, metal in ((VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2)):
+            rect(metal, s1, yc - 1.2, s2, yc + 1.2)
+            vias(via, s1, yc - 1.2, s2, yc + 1.2)
+        via12(s1, yc - 1.2, s2, yc + 1.2)
+        rect(METAL1, s1, yc, s2, rail)
+        rect(TOPMETAL1, sign * TANK_BUS[0], yc - 1.2, sign * (CAP_EDGE + FIXED / 2), yc + 1.2)
+
 # DUMMY VARACTORS
-for index in (0, len(heights) - 1):
+for index in (FIRST_GROUP - 1, FIRST_GROUP + len(GROUPS)):
     g1, w, g2 = varactor(1, centres[index])
     rail = separators[index]
     for pin in (g1, w, g2):
         rect(METAL1, pin.left, pin.bottom, pin.right, rail)
 
 # BIT ROWS
-vb_var_bottom = separators[-1]
+vb_var_bottom = separators[-2]
 vb_var_top = None
-for row, (group, side, nx, length, control) in enumerate(GROUPS, start=1):
+for row, (group, side, nx, length, control) in enumerate(GROUPS, start=FIRST_GROUP):
     yc = centres[row]
     g1, w, g2 = varactor(nx, yc)
 

@@ -8,25 +8,30 @@ T {CROSS-COUPLED PAIR} 2400 -740 0 0 0.4 0.4 {}
 T {gm near 20 mS at 2.2 mA, wide
 enough to keep the tails out of triode} 2340 -625 0 0 0.2 0.2 {}
 T {matched to M5} 2750 -615 0 0 0.2 0.2 {}
-T {300 ohm between split sources,
-linear to a -45 dBm swing at slow} 2490 -410 0 0 0.2 0.2 {}
+T {250 ohm between split sources: less
+would let one DAC step move the bandwidth
+more than 15 MHz, more lets Re(Y) fall
+below zero near 7 GHz at slow} 2490 -410 0 0 0.2 0.2 {}
 T {RISING-LOSS BRANCH} 3200 -740 0 0 0.4 0.4 {}
-T {19 ohm each, rppd so the branch
-loss holds from -20 to 85 C} 3420 -570 0 0 0.2 0.2 {}
+T {22 ohm each, rppd so the branch
+loss holds from -20 to 85 C; sized with
+the degeneration for Re(Y) > 0 to 7 GHz} 3420 -570 0 0 0.2 0.2 {}
 T {svaricap held in accumulation (well at vss),
 its C moves 4 % against the cmim's 10 %} 3420 -450 0 0 0.2 0.2 {}
 T {TAILS P SIDE} 100 -250 0 0 0.5 0.5 {}
-T {ALWAYS ON, 0.96 MA} 120 -150 0 0 0.3 0.3 {}
-T {BIT 0, 88 UA} 620 -150 0 0 0.3 0.3 {}
-T {BIT 1, 176 UA} 1120 -150 0 0 0.3 0.3 {}
-T {BIT 2, 352 UA} 1620 -150 0 0 0.3 0.3 {}
-T {BIT 3, 704 UA} 2120 -150 0 0 0.3 0.3 {}
-T {1.26 times the reference diode a side,
+T {ALWAYS ON, 0.93 MA} 120 -150 0 0 0.3 0.3 {}
+T {BIT 0, 75 UA} 620 -150 0 0 0.3 0.3 {}
+T {BIT 1, 151 UA} 1120 -150 0 0 0.3 0.3 {}
+T {BIT 2, 302 UA} 1620 -150 0 0 0.3 0.3 {}
+T {BIT 3, 603 UA} 2120 -150 0 0 0.3 0.3 {}
+T {12.3 times the reference diode a side,
+under half the trimmed current,
 L 0.5u for output resistance} 380 -20 0 0 0.2 0.2 {}
 T {always on, same stack
 as the DAC bits} 380 120 0 0 0.2 0.2 {}
 T {75 mV drop, as the reference diode} 380 230 0 0 0.2 0.2 {}
-T {0.117 of the always-on} 880 -20 0 0 0.2 0.2 {}
+T {6 fingers: one step moves the
+bandwidth at most 12.5 MHz} 880 -20 0 0 0.2 0.2 {}
 T {bit switch} 880 120 0 0 0.2 0.2 {}
 T {same current density} 880 230 0 0 0.2 0.2 {}
 T {two LSB} 1380 -20 0 0 0.2 0.2 {}
@@ -39,11 +44,11 @@ T {eight LSB} 2380 -20 0 0 0.2 0.2 {}
 T {bit switch} 2380 120 0 0 0.2 0.2 {}
 T {75 mV drop} 2380 230 0 0 0.2 0.2 {}
 T {TAILS N SIDE} 3000 -250 0 0 0.5 0.5 {}
-T {BIT 3, 704 UA} 3020 -150 0 0 0.3 0.3 {}
-T {BIT 2, 352 UA} 3520 -150 0 0 0.3 0.3 {}
-T {BIT 1, 176 UA} 4020 -150 0 0 0.3 0.3 {}
-T {BIT 0, 88 UA} 4520 -150 0 0 0.3 0.3 {}
-T {ALWAYS ON, 0.96 MA} 5020 -150 0 0 0.3 0.3 {}
+T {BIT 3, 603 UA} 3020 -150 0 0 0.3 0.3 {}
+T {BIT 2, 302 UA} 3520 -150 0 0 0.3 0.3 {}
+T {BIT 1, 151 UA} 4020 -150 0 0 0.3 0.3 {}
+T {BIT 0, 75 UA} 4520 -150 0 0 0.3 0.3 {}
+T {ALWAYS ON, 0.93 MA} 5020 -150 0 0 0.3 0.3 {}
 T {as T4P} 3280 -20 0 0 0.2 0.2 {}
 T {as S4P} 3280 120 0 0 0.2 0.2 {}
 T {as R4P} 3280 230 0 0 0.2 0.2 {}
@@ -195,7 +200,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2670 -400 0 0 {name=RD
-w=1e-6
+w=1.2e-6
 l=0.9e-6
 model=rppd
 body=vss
@@ -205,22 +210,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=T0P
 l=0.5u
-w=152u
-ng=76
+w=148u
+ng=74
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=S0P
 l=0.13u
-w=152u
-ng=76
+w=148u
+ng=74
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P
-w=6.3e-6
+w=6.13e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -230,22 +235,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 0 0 0 {name=T0N
 l=0.5u
-w=152u
-ng=76
+w=148u
+ng=74
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 140 0 0 {name=S0N
 l=0.13u
-w=152u
-ng=76
+w=148u
+ng=74
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N
-w=6.3e-6
+w=6.13e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -255,22 +260,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=T1P
 l=0.5u
-w=14u
-ng=7
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=S1P
 l=0.13u
-w=14u
-ng=7
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=R1P
-w=0.58e-6
+w=0.5e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -280,22 +285,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=T1N
 l=0.5u
-w=14u
-ng=7
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 140 0 0 {name=S1N
 l=0.13u
-w=14u
-ng=7
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4620 260 0 0 {name=R1N
-w=0.58e-6
+w=0.5e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -305,22 +310,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=T2P
 l=0.5u
-w=28u
-ng=14
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 140 0 0 {name=S2P
 l=0.13u
-w=28u
-ng=14
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R2P
-w=1.16e-6
+w=0.99e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -330,22 +335,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=T2N
 l=0.5u
-w=28u
-ng=14
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 140 0 0 {name=S2N
 l=0.13u
-w=28u
-ng=14
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4120 260 0 0 {name=R2N
-w=1.16e-6
+w=0.99e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -355,22 +360,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=T3P
 l=0.5u
-w=56u
-ng=28
+w=48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=S3P
 l=0.13u
-w=56u
-ng=28
+w=48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1720 260 0 0 {name=R3P
-w=2.32e-6
+w=1.99e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -380,22 +385,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=T3N
 l=0.5u
-w=56u
-ng=28
+w=48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 140 0 0 {name=S3N
 l=0.13u
-w=56u
-ng=28
+w=48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3620 260 0 0 {name=R3N
-w=2.32e-6
+w=1.99e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -405,22 +410,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=T4P
 l=0.5u
-w=112u
-ng=56
+w=96u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 140 0 0 {name=S4P
 l=0.13u
-w=112u
-ng=56
+w=96u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2220 260 0 0 {name=R4P
-w=4.65e-6
+w=3.99e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -430,22 +435,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=T4N
 l=0.5u
-w=112u
-ng=56
+w=96u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 140 0 0 {name=S4N
 l=0.13u
-w=112u
-ng=56
+w=96u
+ng=48
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3120 260 0 0 {name=R4N
-w=4.65e-6
+w=3.99e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -524,7 +529,7 @@ C {lab_pin.sym} 5080 140 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5220 140 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5120 200 0 0 {name=l81 sig_type=std_logic lab=r0n}
 C {sg13g2_pr/rppd.sym} 3300 -530 0 0 {name=RBP
-w=10.4e-6
+w=9e-6
 l=1e-6
 model=rppd
 body=vss
@@ -533,7 +538,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 3500 -530 0 0 {name=RBN
-w=10.4e-6
+w=9e-6
 l=1e-6
 model=rppd
 body=vss

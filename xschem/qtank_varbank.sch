@@ -32,6 +32,12 @@ T {fine span near
 90 MHz} 2450 -110 0 0 0.2 0.2 {}
 T {2/3 of RG0,
 same time constant} 2450 -15 0 0 0.2 0.2 {}
+T {FIXED} 2660 -420 0 0 0.5 0.5 {}
+T {25 fF each, 50 fF a side: puts
+the band 5.15 to 5.35 GHz near the
+middle of the drawn tank's tuning
+range; one pair in a row above the
+bank and one below it} 2740 -260 0 0 0.2 0.2 {}
 N 80 -230 80 -260 {lab=tank_p}
 N 320 -230 320 -260 {lab=tank_n}
 N 80 -170 80 -100 {lab=g0p}
@@ -277,3 +283,47 @@ C {lab_pin.sym} 2150 -250 0 0 {name=l23 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2150 -40 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 60 0 0 {name=l25 sig_type=std_logic lab=vb_var}
 C {lab_pin.sym} 2270 60 0 1 {name=l26 sig_type=std_logic lab=vb_var}
+N 2680 -230 2680 -260 {lab=tank_p}
+N 2680 -170 2680 -140 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2680 -200 0 0 {name=CXP1
+model=cap_cmim
+w=4.03e-6
+l=4.03e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2680 -260 0 0 {name=l90 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 2680 -140 0 0 {name=l91 sig_type=std_logic lab=vss}
+N 2800 -230 2800 -260 {lab=tank_p}
+N 2800 -170 2800 -140 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2800 -200 0 0 {name=CXP2
+model=cap_cmim
+w=4.03e-6
+l=4.03e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2800 -260 0 0 {name=l92 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 2800 -140 0 0 {name=l93 sig_type=std_logic lab=vss}
+N 3040 -230 3040 -260 {lab=tank_n}
+N 3040 -170 3040 -140 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3040 -200 0 0 {name=CXN1
+model=cap_cmim
+w=4.03e-6
+l=4.03e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3040 -260 0 1 {name=l94 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 3040 -140 0 1 {name=l95 sig_type=std_logic lab=vss}
+N 3160 -230 3160 -260 {lab=tank_n}
+N 3160 -170 3160 -140 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3160 -200 0 0 {name=CXN2
+model=cap_cmim
+w=4.03e-6
+l=4.03e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 3160 -260 0 1 {name=l96 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 3160 -140 0 1 {name=l97 sig_type=std_logic lab=vss}

@@ -12,26 +12,26 @@ macaw-qtank is a 5.25 GHz differential low-noise amplifier for a direct-conversi
  iref --> qtank_bias --> vb_in, vb_cas, vb_tail, vb_var, vb_buf
 ```
 
-The Q-enhancement pair (40 um, 300 ohm between its split sources) cancels about 2 mS of the tank's 2.3 mS differential loss at the trimmed code. Its tails copy a reference diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so the tail current rises where the pair is weaker (hot, ff, wcs). The DAC then spans only the residual spread: 0.96 mA a side is always on and one LSB is 88 uA. The rising-loss branch that holds the admittance positive up to 7 GHz is a varactor held in accumulation with rppd series resistors, because a cmim branch moved the tank loss by 35 % over the corners.
+The Q-enhancement pair (40 um, 250 ohm between its split sources) cancels most of the tank's loss at the trimmed code. Its tails copy a reference diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so the tail current rises where the pair is weaker (hot, ff, wcs). The DAC then spans only the residual spread: 0.93 mA a side is always on and one LSB is 75 uA. The rising-loss branch that holds the admittance positive up to 7 GHz is a varactor held in accumulation with 22 ohm rppd series resistors, because a cmim branch moved the tank loss by 35 % over the corners. Four fixed 25 fF cmim in the varactor bank put the band near the middle of the drawn tank's tuning range.
 
 ## Results
 
 | Row | Limit | tt | slow (stand-in) | fast |
 |---|---|---|---|---|
-| gain (ac) | at least 35 dB | 38.56 dB | 38.25 dB | 39.07 dB |
-| bandwidth (ac) | at most 80 MHz | 57.5 MHz | 54.5 MHz | 59.5 MHz |
-| reach | at most 10 MHz | 4.82 MHz | 3.84 MHz | 5.81 MHz |
-| noise figure | at most 6 dB | 5.14 dB | 5.67 dB | 4.19 dB |
-| admittance, least Re(Y) 4 to 7 GHz | at least 0 | 25.0 uS | -28.6 uS, missed | 72.6 uS |
-| kick decay in 30 ns | at least 20 dB | 47.3 dB | 44.8 dB | 49.0 dB |
-| function, tone gain from power-up | at least 35 dB | 38.43 dB | 38.17 dB | 38.96 dB |
-| tail headroom at 1.14 V (project row) | at least 50 mV | 149 mV | 71 mV | 231 mV |
-| power | at most 10 mW at tt | 8.70 mW | | |
+| gain (ac) | at least 35 dB | 37.98 dB | 37.15 dB | 38.85 dB |
+| bandwidth (ac) | at most 80 MHz | 62.0 MHz | 62.3 MHz | 61.5 MHz |
+| reach | at most 10 MHz | 4.62 MHz | 3.95 MHz | 6.05 MHz |
+| noise figure | at most 6 dB | 5.03 dB | 5.60 dB | 4.10 dB |
+| admittance, least Re(Y) 4 to 7 GHz | at least 0 | 93.1 uS | 41.3 uS | 130.0 uS |
+| kick decay in 30 ns | at least 20 dB | 51.1 dB | 51.3 dB | 50.7 dB |
+| function, tone gain from power-up | at least 35 dB | 37.91 dB | 37.05 dB | 38.73 dB |
+| tail headroom at 1.14 V (project row) | at least 50 mV | 160 mV | 77 mV | 241 mV |
+| power | at most 10 mW at tt | 8.26 mW | | |
 | p1db (model) | at least -45 dBm | model not built | | |
 | model agreement | at most 2 dB | model not built | | |
-| bandwidth stretch | at most 40 MHz | 57.5 MHz, missed | 54.5 MHz, missed | 59.5 MHz, missed |
+| bandwidth stretch | at most 40 MHz | 62.0 MHz, missed | 62.3 MHz, missed | 61.5 MHz, missed |
 
-Every figure is from `signoff run signoff/qtank.toml` with qtank_input, qtank_qenh and qtank_varbank extracted and qtank_bias and qtank_buffer from their schematics, at the codes of `spice/trim.spice`. The slow column is the `standin` bench. The single-block configurations give a noise figure of 5.1, 4.1 and 5.6 dB (tt, fast, slow) with qtank_input extracted. The admittance at slow is open (`signoff/pending`).
+Every figure is from `signoff run signoff/qtank.toml` with qtank_input, qtank_qenh and qtank_varbank extracted and qtank_bias and qtank_buffer from their schematics, at the codes of `spice/trim.spice`. The slow column is the `standin` bench. The single-block configurations hold each block's own row with that block extracted. With qtank_input extracted the noise figure is at most 5.00 dB at tt and fast and 5.58 dB at slow. With qtank_qenh extracted Re(Y) stays above 114.9 uS at tt and fast and 69.5 uS at slow. The reach of qtank_varbank is simulated with qtank_qenh extracted as well, because the drawn Q cell's schematic carries no wire loads, and its largest gap is 5.80 MHz at tt and fast and 4.09 MHz at slow.
 
 "Schematic" means the xschem netlists with estimated wire loads and the kit's models. "Extracted" means the block's drawn layout through `signoff`'s extraction, the other blocks as schematics. The kit's varactor model gives NaN above 52.5 C, so every slow figure comes from the stand-in: the same decks and post code with `spice/svaricap_corrected.lib` included ahead of the kit (`standin` bench, `doc/kit_defects.md`). Every open row is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -43,15 +43,15 @@ The response above is from `make response` (tt, committed codes).
 
 | Corner | Q code | coarse code | vtune | result |
 |---|---|---|---|---|
-| tt | 14 | 3 | 1.0125 V | 5.2486 GHz, 57.5 MHz, 38.56 dB |
-| slow | 12 | 3 | 0.7481 V | 5.2508 GHz, 54.4 MHz, 38.25 dB (corrected varactor model) |
-| fast | 13 | 4 | 0.9056 V | 5.2501 GHz, 59.5 MHz, 39.07 dB |
+| tt | 14 | 4 | 1.0500 V | 5.2510 GHz, 62.0 MHz, 37.98 dB |
+| slow | 13 | 4 | 0.8194 V | 5.2498 GHz, 62.3 MHz, 37.15 dB (corrected varactor model) |
+| fast | 13 | 5 | 0.8072 V | 5.2499 GHz, 61.5 MHz, 38.85 dB |
 
 `make trim` writes these codes into `spice/trim.spice` from the `trim` bench at each corner. In CI the same bench searches again and the row `trim_codes_differing` fails when a committed code is stale.
 
 ### Mismatch and crossings
 
-Twenty fixed-seed mismatch samples at the trimmed tt codes give a centre spread of 4.09 MHz and a bandwidth spread of 3.74 MHz (sigma), and no sample has negative Re(Y) from 4 to 7 GHz (least 12.6 uS, row `admittance_mismatch`). None was retrimmed.
+Twenty fixed-seed mismatch samples at the trimmed tt codes give a centre spread of 3.84 MHz and a bandwidth spread of 5.79 MHz (sigma), and no sample has negative Re(Y) from 4 to 7 GHz (least 72.1 uS, row `admittance_mismatch`). None was retrimmed. Every sample keeps at least 35 dB and at most 80 MHz. Two leave the trim's own window (one at 39.64 dB, one at 75.7 MHz).
 
 The crossings of the specification's ranges (`make crossings`, `make tone45`) are recorded in `doc/crossings.md`.
 
@@ -71,13 +71,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 The prerequisites are ngspice 45, xschem, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), `signoff`, and Python 3.11 with the packages of `requirements.txt`, which `make setup` installs.
 
 - `make test` builds the netlists and layouts, runs the Python tests and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) calls it.
-- `make trim` trims all three corners and rewrites `spice/trim.spice` (about 1 minute).
+- `make trim` trims all three corners and rewrites `spice/trim.spice` (about 10 minutes, one corner after another).
 - `make response` plots the AC response at the committed tt codes to `doc/ac_response.png`.
 - `make layout` writes the GDS of each drawn block under `build/gds/`, and `make layout-png` the pictures in `doc/`.
 - One bench at one corner while designing: `make kick CORNER=fast` (any of ac, noise, admittance, kick, power, function, reach, varbank, headroom).
 - Outside CI: `make crossings`, `make tone45` and `make kit-defects`.
 
-`signoff run signoff/qtank.toml` took about 15 minutes on 8 cores in the last run made here, most of it the stand-in and the 20 mismatch samples. The time of a whole `.ci/run` on a fresh clone was not measured for this version.
+`signoff run signoff/qtank.toml` took about 10 minutes on 8 cores in the last run made here, most of it the stand-in and the 20 mismatch samples. The time of a whole `.ci/run` on a fresh clone was not measured for this version.
 
 ## Files
 

@@ -71,3 +71,20 @@ Fix: s_p and s_n run on separate Metal3 tracks (the p slots at the outer edges, 
 With qtank_input, qtank_qenh and qtank_varbank all extracted, the tank's range fell to 4.76 to 5.23 GHz at tt, so no coarse code reached 5.25 GHz. The varactor bank's tank buses and gate wiring (about 230 fF in all) and the Q cell's tank and gate wiring add to the tank, and part of Magic's capacitance over the varactors may repeat the model's own (about 90 fF over both cells, not separated).
 
 Fix: the rising-loss varactor is Nx 6 instead of 8, and its rppd resistors 19 ohm instead of 10, so the branch keeps about the same loss with 25 % less capacitance. The inter-block route estimate in qtank_core is 10 fF a side once the rails inside drawn blocks come from their extraction (doc/floorplan.md). `make trim` then trims every corner and reach is met at tt and fast.
+
+## The varactors' own capacitance counted twice
+The project's extraction (layout/extracted.py) kept all of Magic's capacitance over each sg13_hv_svaricap. Run on a lone Nx 8 PCell, Magic finds 7.7 fF from each gate to the well and 7.9 fF between the two gates, all of it inside the device: its interleaved gate fingers, well strips and their Metal1. The kit's model is fitted to that drawn device, so this capacitance was counted twice, 49 fF in qtank_varbank and 17 fF in qtank_qenh.
+
+Fix: layout/extracted.py runs Magic on a lone PCell of each varactor size and takes its gate-to-well and gate-to-gate capacitance off the same nets of the cell (gate to substrate, from the poly beyond the active area, is kept). The extracted tank then ranged 5.10 to 5.67 GHz at tt and 5.15 to 5.69 GHz at slow through the stand-in: 5.15 GHz was reached with 5 MHz to spare, and not at all (131 MHz short) in signoff/qtank_varbank.toml, where qtank_qenh is its schematic without wiring (`signoff sim` on the reach bench and on the stand-in with `--benches reach`).
+
+## Tuning range centred above the band
+The bank's range had about 5 MHz of margin below 5.15 GHz and 330 MHz above 5.35 GHz at slow, so any capacitance the extraction missed would lose the band's low end.
+
+Fix: four fixed 25 fF cap_cmim in qtank_varbank, a pair in a row above the bank and a pair below it, add 50 fF a side. The extracted tank now ranges 4.98 to 5.51 GHz at tt, 4.93 to 5.48 GHz at fast and 5.01 to 5.50 GHz at slow (stand-in), and 5.13 to 5.67 GHz at slow in signoff/qtank_varbank.toml (same runs as above).
+
+## Re(Y) below zero near 7 GHz once the varactors' capacitance was counted once
+With the double count gone and the fixed caps in, the trimmed tank read -7 uS at tt and -63 uS at slow (stand-in) near 7 GHz, and +24 uS at fast. A scratch deck that measured each block's share of the tank admittance at slow (not in the project) showed why, in differential uS from 5.25 to 7 GHz: the inductors' loss falls from 1501 to 848 (their series R over (wL)^2), the pair's negative conductance grows 16 % (3016 to 3506), because its source nodes, about 60 fF of wiring and the tail drains, bypass the 300 ohm degeneration, while the rising-loss branch only grows from 1351 to 2182, and the varactor bank, input stage and buffer move by +101, +47 and -24.
+
+Attempts: the rising-loss resistors at 25 instead of 19 ohm raised slow to -25 uS, but took Q code 15 at slow and left no code at tt and fast. Less degeneration tames the source-node pole: at 167 ohm with 28.6 ohm resistors Re(Y) stayed above 150 uS, but one DAC step then moved the bandwidth by 16 to 19 MHz.
+
+Fix: 250 ohm between the split sources (rppd 1.2 by 0.9 um), 22 ohm rising-loss resistors (9 um wide), a 6-finger DAC LSB of 75 uA, and 0.93 mA always on (74 fingers), so the trimmed code stays under half always-on. Re(Y) is now at least 93, 41 and 130 uS at tt, slow and fast, and a step moves the bandwidth by at most 10.5, 12.5 and 11.5 MHz (`signoff sim signoff/qtank.toml trim` at each corner, and the admittance through the stand-in). The cost is a narrow DAC window: the trimmed codes are 14, 13 and 13, one or two codes below the top.
