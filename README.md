@@ -77,7 +77,7 @@ The prerequisites are ngspice 45, xschem, KLayout, Magic and netgen, the IHP SG1
 - One bench at one corner while designing: `make kick CORNER=fast` (any of ac, noise, admittance, kick, power, function, reach, varbank, headroom).
 - Outside CI: `make crossings`, `make tone45` and `make kit-defects`.
 
-`signoff run signoff/qtank.toml` took about 10 minutes on 8 cores in the last run made here, most of it the stand-in and the 20 mismatch samples. The time of a whole `.ci/run` on a fresh clone was not measured for this version.
+`signoff run signoff/qtank.toml` took about 10 minutes on 8 cores in the last run made here, most of it the stand-in and the 20 mismatch samples. A whole `.ci/run` on a fresh clone with an empty HOME took 11 min 49 s (commit 6015415, with other simulations running beside it).
 
 ## Files
 
