@@ -15,8 +15,9 @@ export PDK = ihp-sg13g2
 export PDK_ROOT
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup netlists layout layout-png extracted trim response kit-defects crossings tone45 test pytest signoff clean \
-	ac noise admittance kick power function reach varbank headroom
+.PHONY: setup netlists layout layout-png extracted trim response kit-defects crossings tone45 p1db-transistors \
+	replica-table datasheet-plots compression-plot touchstone flow logic test pytest signoff clean ac noise admittance kick power function reach \
+	varbank headroom model
 
 # SET-UP
 setup: build/.setup
@@ -114,6 +115,82 @@ tone45: setup netlists layout extracted
 	signoff sim benches/tone45.toml standin --corner slow > build/tone45/standin-slow.log 2>&1; \
 		grep -E "^standin slow" build/tone45/standin-slow.log
 
+# TONES ON TRANSISTORS
+# -60 to -42 dBm at each corner, outside CI, beside the model's p1db (doc/compression.md); slow through the stand-in
+TONES = tone60 tone51 tone48 tone45 tone42
+
+p1db-transistors: setup netlists layout extracted
+	mkdir -p build/tones
+	for corner in tt fast; do \
+		for bench in $(TONES); do \
+			signoff sim benches/tones.toml $$bench --corner $$corner --samples 0 --out build/tones/$$bench-$$corner \
+				> build/tones/$$bench-$$corner.log 2>&1; \
+			grep -E "^$$bench $$corner" build/tones/$$bench-$$corner.log; \
+		done; \
+	done
+	signoff sim benches/tones.toml standin --corner slow --samples 0 --out build/tones/standin-slow \
+		> build/tones/standin-slow.log 2>&1; \
+		grep -E "^standin slow" build/tones/standin-slow.log
+
+# REPLICA TABLE
+# centre against coarse code and vtune at each corner, for the locking logic's testbench (generated, committed)
+replica-table: setup netlists layout extracted
+	for corner in tt slow fast; do \
+		signoff sim signoff/qtank.toml replica --corner $$corner --samples 0 --out build/replica_$$corner; \
+	done
+	$(PYTHON) -m qtank.replica_table $(foreach corner,tt slow fast,build/replica_$(corner)/spec/replica/$(corner)/replica_centres.txt) \
+		--out rtl/bench/replica_table.svh
+
+# DATASHEET CURVES
+# doc/datasheet_*.png from the ac, noise, admittance and replica benches at every corner, outside CI.
+# Slow runs the three decks through the stand-in; the replica bench takes the project's varactor there itself.
+DATASHEET = build/datasheet
+
+datasheet-plots: setup netlists layout extracted
+	mkdir -p $(DATASHEET)
+	for corner in tt fast; do \
+		signoff sim -j 2 benches/datasheet.toml ac noise admittance replica --corner $$corner --samples 0 \
+			--out $(DATASHEET)/$$corner > $(DATASHEET)/$$corner.log 2>&1; \
+		grep -E "^(ac|noise|admittance|replica) $$corner" $(DATASHEET)/$$corner.log | cut -c1-120; \
+	done
+	signoff sim -j 2 benches/datasheet.toml datasheet_standin replica --corner slow --samples 0 \
+		--out $(DATASHEET)/slow > $(DATASHEET)/slow.log 2>&1; \
+		grep -E "^(datasheet_standin|replica) slow" $(DATASHEET)/slow.log | cut -c1-120
+	$(PYTHON) -m qtank.datasheet_plots tt=$(DATASHEET)/tt slow=$(DATASHEET)/slow fast=$(DATASHEET)/fast --out doc
+
+# COMPRESSION CURVE
+# the model bench at every corner with the tones of make p1db-transistors (run it first), outside CI
+compression-plot: setup netlists layout extracted
+	for corner in tt slow fast; do \
+		signoff sim signoff/qtank.toml model --corner $$corner --samples 0 --out build/model_$$corner \
+			> build/model_$$corner.log 2>&1; \
+		grep -E "^model $$corner" build/model_$$corner.log; \
+	done
+	$(PYTHON) -m qtank.compression_plot --model $(foreach corner,tt slow fast,build/model_$(corner)/spec/model/$(corner)) \
+		--tones build/tones --out doc/datasheet_compression.png
+
+# TOUCHSTONE
+# S-parameters of the whole LNA at every corner in build/touchstone/qtank_<corner>.s4p, outside CI,
+# then the typical file read back against the ac bench
+touchstone: setup netlists layout extracted
+	mkdir -p build/touchstone
+	for corner in tt slow fast; do \
+		signoff sim -j 1 benches/sparams.toml sparams --corner $$corner --samples 0 \
+			--out build/touchstone/$$corner > build/touchstone/$$corner.log 2>&1; \
+		grep -E "^sparams $$corner" build/touchstone/$$corner.log; \
+		cp build/touchstone/$$corner/spec/sparams/$$corner/qtank_$$corner.s4p build/touchstone/ || exit 1; \
+	done
+	signoff sim -j 1 signoff/qtank.toml ac --corner tt --samples 0 --out build/touchstone/ac_tt > build/touchstone/ac_tt.log 2>&1
+	$(PYTHON) -m qtank.touchstone build/touchstone/qtank_tt.s4p --ac build/touchstone/ac_tt/spec/ac/tt/ac.txt
+
+# LOCKING LOGIC
+# testbench and reset test in Icarus (build/logic), and the stock OpenROAD flow with its timing (build/flow)
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
+
 # TESTS
 # The Python tests, then signoff on every configuration
 test: setup netlists layout extracted pytest signoff
@@ -129,7 +206,7 @@ signoff: netlists layout extracted
 
 # BENCHES
 # One bench at one corner while designing, for example: make kick CORNER=slow
-ac noise admittance kick power function reach varbank headroom: setup netlists layout extracted
+ac noise admittance kick power function reach varbank headroom model: setup netlists layout extracted
 	signoff sim signoff/qtank.toml $@ --corner $(CORNER)
 
 clean:

@@ -45,6 +45,11 @@ def main():
         print(f"reach failed: a vtune step cannot be measured: {error}")
         return 1
 
+    lines = [f"{'coarse':>6} {'q':>3} {'vtune_v':>8} {'centre_mhz':>11} {'g_centre_us':>12} inside"]
+    lines += [f"{c:>6} {chosen[c].q:>3} {vtune:>8.4f} {fc / 1e6:>11.2f} {g * 1e6:>12.2f} {'yes' if inside else 'no'}"
+              for c, vtune, fc, g, inside in rows]
+    (folder / "reach_centres.txt").write_text("\n".join(lines) + "\n")
+
     reachable = []
     refused = 0
     outside = 0

@@ -57,8 +57,8 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - L4
      - Off varactors detune under large swing and eat the compression budget.
      - serious
-     - Model to include the varbank's C against amplitude.
-     - ``varbank`` bench prints C at 10, 150 and 300 mV (tt). The model and the p1db row are not built yet.
+     - The model includes every block's C and G against swing, the varactor bank's among them.
+     - ``model`` bench at every corner: at 200 mV of swing the bank's C moves 0.07 fF and its G 0.4 uS at tt, against 20.5 uS for the Q-enhancement cell, so detuning is a small part of the compression (doc/compression.md). The ``p1db`` row is missed at every corner and stays open.
    * - L5
      - A narrow sweep misses the -3 dB points, and a tank with net negative conductance looks narrow.
      - serious
@@ -107,8 +107,8 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - S1
      - At -45 dBm the buffer's load current nearly reaches its sink current, and its input admittance moves with swing. The model leaves the buffer out.
      - serious
-     - Buffer sink 0.45 mA a side. The model's block runs must include the loaded buffer.
-     - A -45 dBm run of the function deck at tt, made by hand before the wire loads of the varactor gates, buffer and bias were added: the gain falls 0.86 dB from the -60 dBm run (37.4 against 38.2 dB, tank 263 mV peak). Model not built yet.
+     - Buffer sink 0.45 mA a side. The model's block runs include the buffer with the mixer load in place.
+     - ``model`` bench: the loaded buffer's conductance rises 1.4 uS at 200 mV of swing at tt, 7 % of the tank's change; ``make p1db-transistors`` and the model agree within 0.2 dB on the 1 dB point (doc/compression.md).
    * - S2
      - One DAC step is wider than the window that trim accepts at fast.
      - serious
@@ -177,8 +177,8 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - C10
      - The follower's gain into the mixer load is 0.56.
      - minor
-     - To be carried in the datasheet's receiver budget.
-     - Not yet: the datasheet is not written.
+     - Carried in the datasheet's receiver budget.
+     - ``model`` bench prints buffer_gain_db (-5.1 dB at tt); doc/datasheet.md.
    * - C11
      - The README named no prerequisite, the Makefile had no PDK_ROOT default, make pytest failed in a fresh clone, nothing checked the trim table.
      - minor

@@ -1,5 +1,6 @@
 """ngspice runs of the whole LNA for the command benches, on the header and netlist that signoff gives."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -43,6 +44,25 @@ def run(deck, folder, name="run"):
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {folder / name}.sp: {errors[:2] or done.returncode}")
     return log
+
+
+class Corner:
+    """The corner that signoff gives a command bench, and the simulator for it."""
+
+    def __init__(self, prog, argv=None):
+        parser = argparse.ArgumentParser(prog=prog)
+        parser.add_argument("--corrected-varactor", nargs="*", default=[], metavar="CORNER",
+                            help="corners that include spice/svaricap_corrected.lib ahead of the kit")
+        args = parser.parse_args(argv)
+        self.name = environment("SIGNOFF_CORNER")
+        self.index = int(environment("SIGNOFF_CORNER_INDEX"))
+        self.corrected = self.name in args.corrected_varactor
+        first = []
+        if self.corrected:
+            # The kit's varactor gives NaN above 52.5 C, so this corner runs on the project's copy.
+            print(f"note: sg13_hv_svaricap from {CORRECTED_VARACTOR.relative_to(ROOT)} at {self.name}")
+            first.append(CORRECTED_VARACTOR)
+        self.simulator = LnaSimulator.from_environment(first=first)
 
 
 # SMALL-SIGNAL SWEEPS OF THE LNA

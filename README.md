@@ -27,8 +27,10 @@ The Q-enhancement pair (40 um, 250 ohm between its split sources) cancels most o
 | function, tone gain from power-up | at least 35 dB | 37.91 dB | 37.05 dB | 38.73 dB |
 | tail headroom at 1.14 V (project row) | at least 50 mV | 160 mV | 77 mV | 241 mV |
 | power | at most 10 mW at tt | 8.26 mW | | |
-| p1db (model) | at least -45 dBm | model not built | | |
-| model agreement | at most 2 dB | model not built | | |
+| p1db (model) | at least -45 dBm | -47.3 dBm, missed | -45.5 dBm, missed | -49.2 dBm, missed |
+| model against AC gain | at most 2 dB | 0.12 dB | 0.12 dB | 0.13 dB |
+| locking logic testbench, reset test | no failure, no unknown | 0 failures, 0 unknowns | | |
+| logic flow: violations, setup and hold slack at slow and fast | 0, at least 0, at least 0 | 0, 1.773 ns, 0.110 ns | | |
 | bandwidth stretch | at most 40 MHz | 62.0 MHz, missed | 62.3 MHz, missed | 61.5 MHz, missed |
 
 Every figure is from `signoff run signoff/qtank.toml` with qtank_input, qtank_qenh and qtank_varbank extracted and qtank_bias and qtank_buffer from their schematics, at the codes of `spice/trim.spice`. The slow column is the `standin` bench. The single-block configurations hold each block's own row with that block extracted. With qtank_input extracted the noise figure is at most 5.00 dB at tt and fast and 5.58 dB at slow. With qtank_qenh extracted Re(Y) stays above 114.9 uS at tt and fast and 69.5 uS at slow. The reach of qtank_varbank is simulated with qtank_qenh extracted as well, because the drawn Q cell's schematic carries no wire loads, and its largest gap is 5.80 MHz at tt and fast and 4.09 MHz at slow.
@@ -53,7 +55,7 @@ The response above is from `make response` (tt, committed codes).
 
 Twenty fixed-seed mismatch samples at the trimmed tt codes give a centre spread of 3.84 MHz and a bandwidth spread of 5.79 MHz (sigma), and no sample has negative Re(Y) from 4 to 7 GHz (least 72.1 uS, row `admittance_mismatch`). None was retrimmed. Every sample keeps at least 35 dB and at most 80 MHz. Two leave the trim's own window (one at 39.64 dB, one at 75.7 MHz).
 
-The crossings of the specification's ranges (`make crossings`, `make tone45`) are recorded in `doc/crossings.md`.
+The crossings of the specification's ranges (`make crossings`, `make tone45`) are recorded in `doc/crossings.md`, and the compression on transistors beside the model in `doc/compression.md`. The datasheet (`doc/datasheet.md`) collects the figures, the trim codes and the main curves.
 
 ## Sign-off
 
@@ -61,7 +63,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/qtank.toml` | models | every row of the specification on the whole LNA, the drawn blocks extracted |
+| `signoff/qtank.toml` | models | every row of the specification on the whole LNA, the drawn blocks extracted, the model, the locking logic and its flow, the planted circuit and logic faults |
 | `signoff/qtank_input.toml` | analog | DRC, LVS, the noise figure with qtank_input extracted, the planted layout fault |
 | `signoff/qtank_qenh.toml` | analog | DRC, LVS on the project's own extraction, the admittance with qtank_qenh extracted |
 | `signoff/qtank_varbank.toml` | analog | DRC, LVS on the project's own extraction, reach with qtank_varbank extracted |
@@ -75,9 +77,10 @@ The prerequisites are ngspice 45, xschem, KLayout, Magic and netgen, the IHP SG1
 - `make response` plots the AC response at the committed tt codes to `doc/ac_response.png`.
 - `make layout` writes the GDS of each drawn block under `build/gds/`, and `make layout-png` the pictures in `doc/`.
 - One bench at one corner while designing: `make kick CORNER=fast` (any of ac, noise, admittance, kick, power, function, reach, varbank, headroom).
-- Outside CI: `make crossings`, `make tone45` and `make kit-defects`.
+- `make logic` runs the locking logic's testbench and reset test in Icarus (about a minute, `doc/logic.md`), and `make flow` its stock OpenROAD flow with timing at slow and fast (about 4 minutes, `doc/flow.md`).
+- Outside CI: `make crossings`, `make tone45`, `make p1db-transistors`, `make kit-defects`, `make replica-table` (rewrites `rtl/bench/replica_table.svh`), `make datasheet-plots` and `make touchstone` (S-parameters at each corner in `build/touchstone/`).
 
-`signoff run signoff/qtank.toml` took about 10 minutes on 8 cores in the last run made here, most of it the stand-in and the 20 mismatch samples. A whole `.ci/run` on a fresh clone with an empty HOME took 11 min 49 s (commit 6015415, with other simulations running beside it).
+`signoff run signoff/qtank.toml` took 13 min 52 s on 8 cores in the last run made here, most of it the stand-in, the 20 mismatch samples, the model and the logic flow. A whole `.ci/run` on a fresh clone with an empty HOME took 11 min 49 s (commit 6015415, with other simulations running beside it).
 
 ## Files
 
@@ -86,17 +89,20 @@ The prerequisites are ngspice 45, xschem, KLayout, Magic and netgen, the IHP SG1
 | `xschem/` | leaf cells: qtank_input, qtank_qenh, qtank_varbank, qtank_bias, qtank_buffer |
 | `spice/` | qtank_core with the routes between blocks, qtank_lna with the Q = 10 inductor model and the mixer load, the generated trim table, the corrected varactor model for the stand-in |
 | `layout/` | KLayout scripts of the drawn blocks |
-| `benches/` | ngspice testbenches, the shared fixture, the trim, reach and stand-in command benches, the configurations for the crossings and the -45 dBm tone |
-| `qtank/` | measurements, trim, the ngspice runner for the command benches, plots |
+| `benches/` | ngspice testbenches, the shared fixture, the trim, reach, replica, model, S-parameter, logic and stand-in command benches, the configurations for the crossings, tones, datasheet and S-parameters |
+| `qtank/` | measurements, trim, the behavioural model, the ngspice runner for the command benches, the replica table generator, Touchstone output, plots |
+| `rtl/` | the locking logic (`qtank_lock.sv`), its testbenches and the generated replica table under `rtl/bench/` |
+| `flow/` | the OpenROAD flow configuration, constraints and script for the locking logic |
 | `tests/` | tests of the measurements, post code and trim on ideal RLC cases (`tests/cases/`), the planted faults (`tests/faults/`) |
 | `signoff/` | the configurations, the copies of the locked limits, the open items |
-| `doc/` | design review table, design failures, kit defects, floorplan, crossings, plots |
+| `doc/` | datasheet, design review table, design failures, kit defects, floorplan, crossings, compression, locking logic, flow, plots |
 
 ## Departures from the plan
 
 - The cascode gates sit on filtered vdd (XRC, XCC) instead of a replica. A replica stack of the input and cascode devices needs about 1.15 V, which a PMOS mirror cannot give at 1.14 V.
 - vb_var is driven by a complementary source follower instead of a plain divider, because about 7 pF of varactor gates must settle after power-up (doc/design_failures.md).
-- The rising-loss branch is a sg13_hv_svaricap (Nx 6) in accumulation with two 19 ohm rppd resistors instead of a series R and cap_cmim, because its loss then holds over the corners.
+- The rising-loss branch is a sg13_hv_svaricap (Nx 6) in accumulation with two 22 ohm rppd resistors instead of a series R and cap_cmim, because its loss then holds over the corners.
+- The locking logic searches the coarse code and then a 6-bit fine code for an on-chip DAC that drives vtune. It counts the replica divided by 32 by a prescaler beside it, over 1024 reference cycles (doc/logic.md).
 - The tail reference is the iref diode degenerated with rsil against the tails' rppd, with a bleed resistor, instead of a Widlar leg. A Widlar leg with an rppd resistor gave no net tracking, because the resistor's corner cancelled the mobility term (doc/design_failures.md).
 - The input pair carries about 1 mA a side, more than the plan's 0.88 mA, to hold the noise figure at slow.
 - The buffer sinks about 0.4 mA a side, so that it stays on at -45 dBm into the mixer load.

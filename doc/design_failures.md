@@ -88,3 +88,8 @@ With the double count gone and the fixed caps in, the trimmed tank read -7 uS at
 Attempts: the rising-loss resistors at 25 instead of 19 ohm raised slow to -25 uS, but took Q code 15 at slow and left no code at tt and fast. Less degeneration tames the source-node pole: at 167 ohm with 28.6 ohm resistors Re(Y) stayed above 150 uS, but one DAC step then moved the bandwidth by 16 to 19 MHz.
 
 Fix: 250 ohm between the split sources (rppd 1.2 by 0.9 um), 22 ohm rising-loss resistors (9 um wide), a 6-finger DAC LSB of 75 uA, and 0.93 mA always on (74 fingers), so the trimmed code stays under half always-on. Re(Y) is now at least 93, 41 and 130 uS at tt, slow and fast, and a step moves the bandwidth by at most 10.5, 12.5 and 11.5 MHz (`signoff sim signoff/qtank.toml trim` at each corner, and the admittance through the stand-in). The cost is a narrow DAC window: the trimmed codes are 14, 13 and 13, one or two codes below the top.
+
+## Input 1 dB point below -45 dBm
+The model puts the input 1 dB point at -47.3, -45.5 and -49.2 dBm at tt, slow and fast, and tones on transistors agree within 0.2 dB. An earlier scratch deck of the Q pair alone, with ideal tails, had suggested that the pair lost too little conductance to matter and that the varactors and buffer compressed the tank. The model's block runs show the opposite: at 200 mV of swing the Q-enhancement cell gives up 20.5 uS of the tank's 173 uS net conductance at tt, and every other block together about 2 uS.
+
+Attempt: the trim's bandwidth target at 70 MHz instead of 60 raised the 1 dB point by about 1.9 dB at every corner, but left 35.6 dB of gain at slow, 0.1 dB above the trim's own window, and still missed at tt and fast. It was reverted. Not fixed: the pair needs about 60 % more current at fast with its degeneration raised to match, which the 10 mW supply limit does not leave room for (doc/compression.md).

@@ -1,0 +1,30 @@
+# Compression
+
+The model (`qtank/model.py`, run by the `model` bench) takes every block's admittance across the tank from an AC block run at the trimmed codes, and its change with swing from transient block runs in which the tank is held by a 5.25 GHz tone of 5 to 500 mV peak (differential). The swing at each input power follows from A |Y(A)| = |Gm| EMF, and the 1 dB point is where the tone gain has fallen by 1 dB. The tones on transistors are the function testbench from power-up with larger sources (`make p1db-transistors`, slow through the stand-in).
+
+## Model against transistors
+
+Gain at 5.25 GHz in dB, from `signoff sim signoff/qtank.toml model --corner C` and `make p1db-transistors`, at the committed codes:
+
+| Corner | -60 dBm | -51 dBm | -48 dBm | -45 dBm | -42 dBm | 1 dB point, transistors | 1 dB point, model |
+|---|---|---|---|---|---|---|---|
+| tt | 37.91 | 37.47 | 37.05 | 36.39 | 35.45 | -47.4 dBm | -47.3 dBm |
+| slow (stand-in) | 37.05 | 36.76 | 36.47 | 35.98 | 35.21 | -45.5 dBm | -45.5 dBm |
+| fast | 38.73 | 38.10 | 37.55 | 36.73 | 35.64 | -49.0 dBm | -49.2 dBm |
+
+The transistor 1 dB points are interpolated between the tones. The model's compression at -45 dBm is 1.52, 1.09 and 2.01 dB against 1.52, 1.08 and 2.00 dB on transistors. Its small-signal centre gain is 0.12, 0.12 and 0.13 dB below the AC bench's (row `model_agreement`).
+
+## Where the compression comes from
+
+At 200 mV of swing the Q-enhancement cell's conductance rises by 20.5 uS at tt, while the varactor bank, the buffer and the input stage add 0.4, 1.4 and 0.2 uS. The tank's net conductance is only 173 uS, so a 1 % change in the pair's 3.5 mS of negative conductance moves the gain by about 1 dB. The pair's differential current is a growing fraction of its tail current as the swing rises, so its transconductance falls. At fast the pair's overdrive is lowest and the change is largest (190 uS at 500 mV against 144 uS at tt).
+
+For a fixed net conductance the pair's loss of conductance scales with (G/I)^2, so the 1 dB point rises by 20 log of the pair current ratio. Meeting -45 dBm at fast needs about 4 dB more, near 60 % more pair current with a degeneration raised to keep the same negative conductance. That is over the 10 mW supply limit (8.26 mW now) and it would push the DAC window and the admittance near 7 GHz (doc/design_failures.md) again.
+
+## Attempts
+
+| Attempt | tt | slow | fast | Cost |
+|---|---|---|---|---|
+| The design as signed off, trim to 60 MHz | -47.3 dBm | -45.5 dBm | -49.2 dBm | |
+| Trim to 70 MHz of bandwidth instead of 60 | -45.5 dBm | -43.6 dBm | -47.2 dBm | gain 36.70, 35.60 and 37.41 dB, 0.1 dB from the trim's own window at slow |
+
+The second attempt was trimmed at each corner with the `trim` bench and run with the `model` bench, and then reverted. The row `p1db` stays open in `signoff/pending`.
