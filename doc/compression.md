@@ -27,4 +27,7 @@ For a fixed net conductance the pair's loss of conductance scales with (G/I)^2, 
 | The design as signed off, trim to 60 MHz | -47.3 dBm | -45.5 dBm | -49.2 dBm | |
 | Trim to 70 MHz of bandwidth instead of 60 | -45.5 dBm | -43.6 dBm | -47.2 dBm | gain 36.70, 35.60 and 37.41 dB, 0.1 dB from the trim's own window at slow |
 
-The second attempt was trimmed at each corner with the `trim` bench and run with the `model` bench, and then reverted. The row `p1db` stays open in `signoff/pending`.
+| Always-on tail 1.5 times wider (111 fingers a side), 326 ohm between the split sources | | | -48.3 dBm | the trim takes Q code 8, so the pair carries only 4 % more current than now |
+| Always-on tail twice as wide (148 fingers a side), 400 ohm between the split sources | | | no trim | at Q code 0 the tank is already 45.4 MHz wide at 41.3 dB |
+
+The second attempt was trimmed at each corner with the `trim` bench and run with the `model` bench. The third and fourth were tried at fast alone, the worst corner, on the schematic of qtank_qenh and its extracted netlist edited to the new sizes (the wiring of the drawn cell kept), with `signoff sim signoff/qtank.toml trim --corner fast` and then the `model` bench. All three were reverted. More degeneration takes away negative conductance more slowly than the extra tail current adds it, because the extra tail fingers also add source capacitance, so the pair cannot be moved to a higher current at the same conductance within this cell. The row `p1db` stays open in `signoff/pending`. The best figures came from the trim to 70 MHz (-45.5, -43.6 and -47.2 dBm), which was not kept because of its gain at slow, and the design as signed off gives -47.3, -45.5 and -49.2 dBm.

@@ -92,4 +92,4 @@ Fix: 250 ohm between the split sources (rppd 1.2 by 0.9 um), 22 ohm rising-loss 
 ## Input 1 dB point below -45 dBm
 The model puts the input 1 dB point at -47.3, -45.5 and -49.2 dBm at tt, slow and fast, and tones on transistors agree within 0.2 dB. An earlier scratch deck of the Q pair alone, with ideal tails, had suggested that the pair lost too little conductance to matter and that the varactors and buffer compressed the tank. The model's block runs show the opposite: at 200 mV of swing the Q-enhancement cell gives up 20.5 uS of the tank's 173 uS net conductance at tt, and every other block together about 2 uS.
 
-Attempt: the trim's bandwidth target at 70 MHz instead of 60 raised the 1 dB point by about 1.9 dB at every corner, but left 35.6 dB of gain at slow, 0.1 dB above the trim's own window, and still missed at tt and fast. It was reverted. Not fixed: the pair needs about 60 % more current at fast with its degeneration raised to match, which the 10 mW supply limit does not leave room for (doc/compression.md).
+Attempt: the trim's bandwidth target at 70 MHz instead of 60 raised the 1 dB point by about 1.9 dB at every corner, but left 35.6 dB of gain at slow, 0.1 dB above the trim's own window, and still missed at tt and fast. It was reverted. Two more attempts at fast widened the always-on tail (1.5 and 2 times) with more degeneration (326 and 400 ohm). The first trimmed at Q code 8 with only 4 % more pair current and reached -48.3 dBm. The second could not be trimmed, because at Q code 0 the tank was already 45.4 MHz wide. Not fixed: the extra tail fingers bring source capacitance that adds negative conductance faster than the degeneration removes it, and the 10 mW supply limit leaves little room for more current (doc/compression.md).
