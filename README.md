@@ -68,6 +68,17 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `signoff/qtank_qenh.toml` | analog | DRC, LVS on the project's own extraction, the admittance with qtank_qenh extracted |
 | `signoff/qtank_varbank.toml` | analog | DRC, LVS on the project's own extraction, reach with qtank_varbank extracted |
 
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must be caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `input_crossover_track.patch` | a copied track number shorts the cascode nodes in qtank_input's layout | LVS in `signoff/qtank_input.toml` |
+| `bias_replica_width.patch` | XMPI in qtank_bias at 0.32 um instead of 3.2 um | `gain_tt_fast` |
+| `core_route_load.patch` | the route loads of qtank_core at 100 fF instead of 10 fF, which the model's block runs do not share | `model_agreement` (2.58 dB at tt) |
+| `logic_window_off_by_one.patch` | the locking logic's window one reference cycle long | `logic_bench` (160 failures) |
+
+The model fault moves the model's agreement figure, not its 1 dB point, because the `p1db` row is missed without any fault.
+
 ## Getting started
 
 The prerequisites are ngspice 45, xschem, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), `signoff`, and Python 3.11 with the packages of `requirements.txt`, which `make setup` installs.

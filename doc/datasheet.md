@@ -98,4 +98,4 @@ The three drawn blocks pass the kit's DRC and LVS (`signoff run` on `signoff/qta
 
 ## Open rows
 
-Every row not met is listed with its reason in `signoff/pending`. At this version they are the input 1 dB compression point at every corner, the planted circuit fault that moves a model figure, the density and fill rules of the locking logic's layout, the two crossings at fast above, and the locked rows at slow that the kit's varactor model cannot simulate (held by the stand-in rows).
+Every row not met is listed with its reason in `signoff/pending`. At this version they are the input 1 dB compression point at every corner, the density and fill rules of the locking logic's layout, the two crossings at fast above, and the locked rows at slow that the kit's varactor model cannot simulate (held by the stand-in rows).
