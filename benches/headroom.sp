@@ -13,7 +13,7 @@ rs_n sn rf_n 25
 vrd rd 0 dc 0.3
 vrg rg 0 dc 0.5
 vrs rs 0 dc 0.1
-xreplica rd rg rs 0 sg13_lv_nmos w=152u l=0.5u ng=76
+xreplica rd rg rs 0 sg13_lv_nmos w=56u l=0.13u ng=20
 
 .control
 option numdgt=12

@@ -13,8 +13,8 @@ Q_CODES = range(16)
 COARSE_CODES = range(8)
 START_COARSE = 4
 BW_WINDOW = (45e6, 75e6)  # Hz
-GAIN_WINDOW = (35.5, 39.5)  # dB
-TARGET_BW = 60e6
+GAIN_WINDOW = (36.0, 39.5)  # dB
+BW_CEILING = 70e6
 TARGET_FC = 5.25e9
 FC_TOLERANCE = 2e6
 
@@ -159,9 +159,13 @@ def qualifies(candidate):
 
 
 def pick_q(attempts):
-    """The qualifying candidate whose bandwidth is nearest the target, or None."""
-    good = [attempt.candidate for attempt in attempts if attempt.ok]
-    return min(good, key=lambda candidate: abs(candidate.bw_hz - TARGET_BW), default=None)
+    """The widest qualifying candidate not above the bandwidth ceiling, or None.
+
+    The widest code gives the most compression headroom, and the ceiling keeps two mismatch
+    sigmas of bandwidth below the specification's 80 MHz.
+    """
+    good = [attempt.candidate for attempt in attempts if attempt.ok and attempt.candidate.bw_hz <= BW_CEILING]
+    return max(good, key=lambda candidate: candidate.bw_hz, default=None)
 
 
 def attempts_for(step, points, results):
@@ -261,7 +265,7 @@ def trim(sim, log=print):
     # The bandwidth moves with the tank capacitance, so the Q code is chosen again where we ended.
     again = search.choose_q(c, final.vtune, "q again")
     if again != q:
-        log(f"Q code {again} is nearer {TARGET_BW / 1e6:.0f} MHz at the tuned point, choosing the Q code again")
+        log(f"Q code {again} is the widest under {BW_CEILING / 1e6:.0f} MHz at the tuned point, choosing the Q code again")
         q = again
         final = search.tune(q, c, "vtune again")
     ok, reason = qualifies(final)

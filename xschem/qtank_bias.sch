@@ -126,17 +126,17 @@ C {opin.sym} -340 -180 0 0 {name=p6 lab=vb_buf}
 C {iopin.sym} -340 -150 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -340 -120 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR
-l=0.5u
-w=12u
-ng=6
+l=0.13u
+w=3.2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=SR
 l=0.13u
-w=12u
-ng=6
+w=3.2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -168,9 +168,9 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MW
-l=0.5u
-w=8u
-ng=4
+l=0.13u
+w=2.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

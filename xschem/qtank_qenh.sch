@@ -201,7 +201,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2670 -400 0 0 {name=RD
 w=1.2e-6
-l=0.9e-6
+l=1.05e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -209,23 +209,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=T0P
-l=0.5u
-w=148u
-ng=74
+l=0.13u
+w=56u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=S0P
 l=0.13u
-w=148u
-ng=74
+w=56u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P
-w=6.13e-6
+w=8.8e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -234,23 +234,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 0 0 0 {name=T0N
-l=0.5u
-w=148u
-ng=74
+l=0.13u
+w=56u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 140 0 0 {name=S0N
 l=0.13u
-w=148u
-ng=74
+w=56u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N
-w=6.13e-6
+w=8.8e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -259,23 +259,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=T1P
-l=0.5u
-w=12u
-ng=6
+l=0.13u
+w=5.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=S1P
 l=0.13u
-w=12u
-ng=6
+w=5.6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=R1P
-w=0.5e-6
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -284,23 +284,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=T1N
-l=0.5u
-w=12u
-ng=6
+l=0.13u
+w=5.6u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 140 0 0 {name=S1N
 l=0.13u
-w=12u
-ng=6
+w=5.6u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4620 260 0 0 {name=R1N
-w=0.5e-6
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -309,23 +309,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=T2P
-l=0.5u
-w=24u
-ng=12
+l=0.13u
+w=11.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 140 0 0 {name=S2P
 l=0.13u
-w=24u
-ng=12
+w=11.2u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R2P
-w=0.99e-6
+w=1.76e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -334,23 +334,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=T2N
-l=0.5u
-w=24u
-ng=12
+l=0.13u
+w=11.2u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 140 0 0 {name=S2N
 l=0.13u
-w=24u
-ng=12
+w=11.2u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4120 260 0 0 {name=R2N
-w=0.99e-6
+w=1.76e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -359,23 +359,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=T3P
-l=0.5u
-w=48u
-ng=24
+l=0.13u
+w=22.4u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=S3P
 l=0.13u
-w=48u
-ng=24
+w=22.4u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1720 260 0 0 {name=R3P
-w=1.99e-6
+w=3.52e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -384,23 +384,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=T3N
-l=0.5u
-w=48u
-ng=24
+l=0.13u
+w=22.4u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 140 0 0 {name=S3N
 l=0.13u
-w=48u
-ng=24
+w=22.4u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3620 260 0 0 {name=R3N
-w=1.99e-6
+w=3.52e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -409,23 +409,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=T4P
-l=0.5u
-w=96u
-ng=48
+l=0.13u
+w=44.8u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 140 0 0 {name=S4P
 l=0.13u
-w=96u
-ng=48
+w=44.8u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2220 260 0 0 {name=R4P
-w=3.99e-6
+w=7.04e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -434,23 +434,23 @@ b=0
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=T4N
-l=0.5u
-w=96u
-ng=48
+l=0.13u
+w=44.8u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 140 0 0 {name=S4N
 l=0.13u
-w=96u
-ng=48
+w=44.8u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3120 260 0 0 {name=R4N
-w=3.99e-6
+w=7.04e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -529,7 +529,7 @@ C {lab_pin.sym} 5080 140 0 0 {name=l79 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5220 140 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5120 200 0 0 {name=l81 sig_type=std_logic lab=r0n}
 C {sg13g2_pr/rppd.sym} 3300 -530 0 0 {name=RBP
-w=9e-6
+w=14e-6
 l=1e-6
 model=rppd
 body=vss
@@ -538,7 +538,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 3500 -530 0 0 {name=RBN
-w=9e-6
+w=14e-6
 l=1e-6
 model=rppd
 body=vss
