@@ -14,10 +14,11 @@
 .include ../spice/qtank_lna.spice
 
 * CODES
-* A search alters code_q, code_c and code_vtune. Bits are CMOS levels of the supply.
+* A search alters code_q, code_c, code_vtune and code_i. Bits are CMOS levels of the supply.
 .param code_q = {trim_q}
 .param code_c = {trim_c}
 .param code_vtune = {trim_vtune}
+.param code_i = {trim_i}
 .param bit_q0 = {code_q - 2*floor(code_q/2)}
 .param bit_q1 = {floor(code_q/2) - 2*floor(code_q/4)}
 .param bit_q2 = {floor(code_q/4) - 2*floor(code_q/8)}
@@ -25,6 +26,8 @@
 .param bit_c0 = {code_c - 2*floor(code_c/2)}
 .param bit_c1 = {floor(code_c/2) - 2*floor(code_c/4)}
 .param bit_c2 = {floor(code_c/4)}
+.param bit_i0 = {code_i - 2*floor(code_i/2)}
+.param bit_i1 = {floor(code_i/2)}
 
 * SUPPLY AND REFERENCE
 * The DC values serve .op, .ac and .noise; transients start from the 1 ns ramp with uic.
@@ -41,6 +44,8 @@ vc0 dc0 0 dc {bit_c0*vdd} pulse(0 {bit_c0*vdd} 1n 50p 50p 1 2)
 vc1 dc1 0 dc {bit_c1*vdd} pulse(0 {bit_c1*vdd} 1n 50p 50p 1 2)
 vc2 dc2 0 dc {bit_c2*vdd} pulse(0 {bit_c2*vdd} 1n 50p 50p 1 2)
 vvt dvt 0 dc {code_vtune} pulse(0 {code_vtune} 1n 50p 50p 1 2)
+vi0 di0 0 dc {bit_i0*vdd} pulse(0 {bit_i0*vdd} 1n 50p 50p 1 2)
+vi1 di1 0 dc {bit_i1*vdd} pulse(0 {bit_i1*vdd} 1n 50p 50p 1 2)
 rq0 dq0 q0 1k
 rq1 dq1 q1 1k
 rq2 dq2 q2 1k
@@ -49,6 +54,8 @@ rc0 dc0 c0 1k
 rc1 dc1 c1 1k
 rc2 dc2 c2 1k
 rvt dvt vtune 1k
+ri0 di0 i0 1k
+ri1 di1 i1 1k
 
 * LNA
-xdut rf_p rf_n tank_p tank_n out_p out_n q0 q1 q2 q3 c0 c1 c2 vtune iref vdd 0 qtank_lna
+xdut rf_p rf_n tank_p tank_n out_p out_n q0 q1 q2 q3 c0 c1 c2 vtune i0 i1 iref vdd 0 qtank_lna

@@ -14,11 +14,12 @@ TONE_HZ = 5.25e9
 BAND = (4.9e9, 5.6e9)
 FIT_BAND = (5.0e9, 5.5e9)
 AC_POINTS = 141
-SWINGS = (0.005, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5)  # V differential peak
+SWINGS = (0.005, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.65, 0.8)  # V differential peak
 SETTLE = 12e-9
 CYCLES = 21
 STEPS_PER_CYCLE = 40
 BLOCKS = ("input", "qenh", "varbank", "buffer")
+PAIR_TOP_HZ = 7e9
 LNA = spice.ROOT / "spice" / "qtank_lna.spice"
 NOISE_DECK = spice.ROOT / "benches" / "noise.sp"
 
@@ -41,6 +42,7 @@ def netlist(tank):
 .param code_q = {{trim_q}}
 .param code_c = {{trim_c}}
 .param code_vtune = {{trim_vtune}}
+.param code_i = {{trim_i}}
 vdd vdd 0 dc {{vdd}}
 iref vdd iref dc 100u
 vq0 q0 0 dc {{(code_q - 2*floor(code_q/2))*vdd}}
@@ -51,6 +53,8 @@ vc0 c0 0 dc {{(code_c - 2*floor(code_c/2))*vdd}}
 vc1 c1 0 dc {{(floor(code_c/2) - 2*floor(code_c/4))*vdd}}
 vc2 c2 0 dc {{floor(code_c/4)*vdd}}
 vvt vtune 0 dc {{code_vtune}}
+vi0 i0 0 dc {{(code_i - 2*floor(code_i/2))*vdd}}
+vi1 i1 0 dc {{floor(code_i/2)*vdd}}
 
 * SOURCE AT REST
 vs sp sn dc 0 ac 0
@@ -64,7 +68,7 @@ xls cs 0 ind_q10 l=1n
 xinput g_p g_n cs input_p input_n vb_in vb_cas 0 qtank_input
 xqenh qenh_p qenh_n vb_tail q0 q1 q2 q3 vdd 0 qtank_qenh
 xvarbank varbank_p varbank_n c0 c1 c2 vtune vb_var 0 qtank_varbank
-xbias iref vb_in vb_cas vb_tail vb_var vb_buf vdd 0 qtank_bias
+xbias iref vb_in vb_cas vb_tail vb_var vb_buf vdd 0 i0 i1 qtank_bias
 xbuffer buffer_p buffer_n out_p out_n vb_buf vdd 0 qtank_buffer
 xmixer out_p out_n 0 mixer_load
 xroute_p tank_p 0 cparasitic C=10f
@@ -106,6 +110,43 @@ wrdata blocks.txt y {names}
            currents="\n".join(f"let y_{b} = (i(v{b}_p) - i(v{b}_n))/2/v(tank_p,tank_n)" for b in BLOCKS),
            names=" ".join(f"y_{b}" for b in BLOCKS))
     return own_deck(sim, netlist(tank), "qtank model, small-signal block run")
+
+
+def pair_deck(sim, tails):
+    # The Q cell's admittance at the tone and at the top of the admittance row's range. With
+    # its tails off the cell is left with its rising-loss branch and its capacitance, so the
+    # difference is the pair's own conductance.
+    tank = f"""* TANK
+xlt_p vdd tank_p ind_q10 l=1n
+xlt_n vdd tank_n ind_q10 l=1n
+iprobe tank_n tank_p dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+ac lin 2 {TONE_HZ} {PAIR_TOP_HZ}
+let y_qenh = (i(vqenh_p) - i(vqenh_n))/2/v(tank_p,tank_n)
+wrdata pair_{tails}.txt y_qenh
+.endc
+.end
+"""
+    text = netlist(tank)
+    if tails == "off":
+        text = text.replace("xqenh qenh_p qenh_n vb_tail ", "xqenh qenh_p qenh_n 0 ")
+    return own_deck(sim, text, f"qtank model, Q cell with its tails {tails}")
+
+
+def pair_conductance(folder):
+    """The pair's conductance at the tone and at PAIR_TOP_HZ, in S, from the runs with the tails on and off."""
+    values = []
+    for tails in ("on", "off"):
+        f, vectors = read_table(folder / f"pair_{tails}.txt", ["y_qenh"], min_rows=2)
+        if not np.allclose(f, (TONE_HZ, PAIR_TOP_HZ)):
+            raise BlockRunError(f"pair_{tails}.txt holds {f}, not the tone and {PAIR_TOP_HZ / 1e9} GHz")
+        values.append(vectors["y_qenh"].real)
+    pair = values[0] - values[1]
+    return float(pair[0]), float(pair[1])
 
 
 def large_signal_deck(sim, tank_dc):
@@ -239,8 +280,8 @@ def main(argv=None):
     corner = spice.Corner("benches/model.py", argv)
     sim = corner.simulator
     folder = sim.folder
-    q, c, vtune = trimming.read_codes()[corner.index]
-    print(f"note: trimmed codes q {q}, coarse {c}, vtune {vtune:.4f} V")
+    q, c, vtune, code = trimming.read_codes()[corner.index]
+    print(f"note: trimmed codes q {q}, coarse {c}, input {code}, vtune {vtune:.4f} V")
 
     try:
         spice.run(small_signal_deck(sim), folder, "small_signal")
@@ -249,6 +290,9 @@ def main(argv=None):
             raise BlockRunError(f"cannot read the tank's operating point in {folder / 'tank_dc.txt'}")
         spice.run(large_signal_deck(sim, sum(levels) / 2), folder, "large_signal")
         spice.run(noise_deck(sim), folder, "noise")
+        for tails in ("on", "off"):
+            spice.run(pair_deck(sim, tails), folder, f"pair_{tails}")
+        pair_tone, pair_top = pair_conductance(folder)
         lna = build(folder)
 
         f_ac, gain = read_table(folder / "noise_gain.txt", ["h"], min_rows=AC_POINTS)
@@ -287,6 +331,9 @@ def main(argv=None):
     print(f"compression_at_45_db = {small - at45:.4f}")
     print(f"p1db_dbm = {p1db:.3f}")
     print(f"buffer_gain_db = {buffer_db:.3f}")
+    print(f"pair_g_5250_us = {pair_tone * 1e6:.1f}")
+    print(f"pair_g_7000_us = {pair_top * 1e6:.1f}")
+    print(f"pair_rise_pct = {(pair_top / pair_tone - 1) * 100:.2f}")
     return 0
 
 

@@ -46,12 +46,12 @@ def read_injections(folder, points):
 
 
 def comments(corner, standin, codes):
-    q, c, vtune = codes
+    q, c, vtune, code = codes
     model = "the project's sg13_hv_svaricap (spice/svaricap_corrected.lib)" if standin else "the kit's models"
     return "\n".join([
         f" qtank_lna at corner {corner} ({spice.environment('SIGNOFF_PROCESS')}, "
         f"{float(spice.environment('SIGNOFF_VDD')):g} V, {float(spice.environment('SIGNOFF_TEMP')):g} C), {model}",
-        f" codes q={q} c={c} vtune={vtune:.4f} V from spice/trim.spice",
+        f" codes q={q} c={c} i={code} vtune={vtune:.4f} V from spice/trim.spice",
         " ports 1 and 2 are the inputs rf_p and rf_n, each referred to 50 ohm (100 ohm differential)",
         " ports 3 and 4 are the buffer outputs out_p and out_n, each referred to 50 ohm (100 ohm differential),",
         " with the mixer input load of spice/qtank_lna.spice left in place",

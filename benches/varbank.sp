@@ -5,7 +5,7 @@
 * BIAS CELL FOR vb_var
 vdd vdd 0 dc {vdd}
 iref vdd iref dc 100u
-xbias iref vb_in vb_cas vb_tail vb_var vb_buf vdd 0 qtank_bias
+xbias iref vb_in vb_cas vb_tail vb_var vb_buf vdd 0 0 0 qtank_bias
 cin vb_in 0 1p
 ccas vb_cas 0 1p
 ctail vb_tail 0 1p

@@ -24,7 +24,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "ac_response.png")
     args = parser.parse_args(argv)
 
-    q, c, vtune = read_codes(args.trim)[0]
+    q, c, vtune, code = read_codes(args.trim)[0]
     f, vectors = read_table(args.ac, ["h"], min_rows=100)
     h = vectors["h"]
     result = peak(f, h)
@@ -36,7 +36,7 @@ def main(argv=None):
     axes.axvspan(5.15, 5.35, color="tab:green", alpha=0.08)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("gain, EMF to tank (dB)")
-    axes.set_title(f"qtank_lna, schematic, tt, q={q} c={c} vtune={vtune:.3f} V", fontsize=9)
+    axes.set_title(f"qtank_lna, drawn blocks extracted, tt, q={q} c={c} i={code} vtune={vtune:.3f} V", fontsize=9)
     axes.text(0.02, 0.95, f"{result.gain_db:.1f} dB at {result.fc_hz / 1e9:.4f} GHz\n"
               f"bandwidth {result.bw_hz / 1e6:.1f} MHz", transform=axes.transAxes, va="top", fontsize=8)
     axes.grid(True, alpha=0.3)

@@ -18,6 +18,7 @@ CORRECTED_VARACTOR = ROOT / "spice" / "svaricap_corrected.lib"
 Q_SOURCES = ("vq0", "vq1", "vq2", "vq3")
 COARSE_SOURCES = ("vc0", "vc1", "vc2")
 VTUNE_SOURCE = "vvt"
+INPUT_SOURCES = ("vi0", "vi1")
 
 
 class SimulationError(RuntimeError):
@@ -75,6 +76,13 @@ rs_n sn rf_n 25
 iinject tank_n tank_p dc 0 ac 0
 """
 
+# ngspice 45 reads a resistor's temp as an offset from 27 C for its noise, so -10.15 gives 290 K.
+NOISE_SOURCES = """
+vs sp sn dc 0 ac 1
+rs_p rf_p sp 25 temp=-10.15
+rs_n sn rf_n 25 temp=-10.15
+"""
+
 
 class LnaSimulator:
     """Gain and tank admittance of the LNA against frequency, at given codes."""
@@ -84,6 +92,7 @@ class LnaSimulator:
         self.folder = Path(folder)
         self.vdd = float(vdd)
         self.batches = 0
+        self.input_code = None  # None leaves the fixture's committed input code
 
     @classmethod
     def from_environment(cls, first=(), folder=None):
@@ -101,7 +110,31 @@ class LnaSimulator:
         for code, sources in ((q, Q_SOURCES), (c, COARSE_SOURCES)):
             lines += [f"alter {source} dc={(int(code) >> bit & 1) * self.vdd:.6g}" for bit, source in enumerate(sources)]
         lines.append(f"alter {VTUNE_SOURCE} dc={float(vtune):.6f}")
+        if self.input_code is not None:
+            lines += [f"alter {source} dc={(int(self.input_code) >> bit & 1) * self.vdd:.6g}"
+                      for bit, source in enumerate(INPUT_SOURCES)]
         return lines
+
+    def noise_figure(self, q, c, vtune, freq):
+        """Noise figure in dB at one frequency, with the source resistors at 290 K as in the noise bench."""
+        control = [".control", "option numdgt=12", "option noopiter", *self.codes(q, c, vtune),
+                   f"noise v(tank_p,tank_n) vs lin 1 {freq:.9g} {freq:.9g} 1", "setplot noise1",
+                   "print onoise_spectrum onoise_rs_p onoise_rs_n > noise_point.txt", ".endc", ".end", ""]
+        stale = self.folder / "noise_point.txt"
+        if stale.exists():
+            stale.unlink()
+        self.batches += 1
+        run(self.deck(NOISE_SOURCES + "\n".join(control), "qtank_lna, noise at one point"), self.folder, "noise_point")
+        values = {}
+        for line in (self.folder / "noise_point.txt").read_text().splitlines():
+            match = re.match(r"\s*(onoise_\w+)\s*=\s*(\S+)", line)
+            if match:
+                values[match[1]] = float(match[2])
+        names = ("onoise_spectrum", "onoise_rs_p", "onoise_rs_n")
+        if sorted(values) != sorted(names) or not all(np.isfinite(value) and value > 0 for value in values.values()):
+            raise SimulationError(f"noise_point.txt holds {values}, not the three densities")
+        source = values["onoise_rs_p"] ** 2 + values["onoise_rs_n"] ** 2
+        return 10 * np.log10(values["onoise_spectrum"] ** 2 / source)
 
     def sweep(self, requests):
         """One ngspice session for a list of requests (q, c, vtune, start, stop, step, admittance).

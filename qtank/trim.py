@@ -11,10 +11,14 @@ from qtank.measure import MeasureError, peak, value_at
 # CODE RANGES AND TARGETS
 Q_CODES = range(16)
 COARSE_CODES = range(8)
+INPUT_CODES = range(4)
 START_COARSE = 4
+START_INPUT = 2  # the input current of the design before the code
 BW_WINDOW = (45e6, 75e6)  # Hz
 GAIN_WINDOW = (36.0, 39.5)  # dB
 BW_CEILING = 70e6
+GAIN_TARGET = 36.5  # dB, least gain the input code keeps
+NF_MAX = 5.6  # dB, most noise figure the input code allows
 TARGET_FC = 5.25e9
 FC_TOLERANCE = 2e6
 
@@ -83,6 +87,8 @@ class TrimResult:
     q: int
     c: int
     vtune: float
+    i: int
+    nf_db: float
     candidate: Candidate
     table: tuple
 
@@ -224,6 +230,30 @@ class _Search:
             self.fail(f"no coarse code brackets {TARGET_FC / 1e9:.4f} GHz at Q code {q}")
         return best[1]
 
+    def choose_setting(self, c, vtune):
+        """The Q and input codes at the tuned point, with the noise figure there.
+
+        Of the settings that qualify, keep the gain target and stay under the bandwidth ceiling,
+        the lowest Q code (the widest) wins, and then the lowest input code, because both buy
+        compression headroom. The first of them in that order whose noise figure is within the
+        limit is taken.
+        """
+        settings = []
+        for code in INPUT_CODES:
+            self.sim.input_code = code
+            for attempt in self.run_many(f"input {code}", [(q, c, vtune) for q in Q_CODES]):
+                candidate = attempt.candidate
+                if attempt.ok and candidate.bw_hz <= BW_CEILING and candidate.gain_db >= GAIN_TARGET:
+                    settings.append((code, candidate))
+        for code, candidate in sorted(settings, key=lambda setting: (setting[1].q, setting[0])):
+            self.sim.input_code = code
+            nf = self.sim.noise_figure(candidate.q, c, vtune, candidate.fc_hz)
+            self.log(f"input {code}      q={candidate.q:<2d} noise figure {nf:.3f} dB at {candidate.fc_hz / 1e9:.4f} GHz")
+            if nf <= NF_MAX:
+                return candidate.q, code
+        self.fail(f"no Q and input code keep {GAIN_TARGET} dB under {BW_CEILING / 1e6:.0f} MHz with "
+                  f"at most {NF_MAX} dB of noise figure at c={c} vtune={vtune:.4f} V")
+
     def tune(self, q, c, step):
         ends = self.run_many(step, [(q, c, 0.0), (q, c, self.sim.vdd)])
         if any(attempt.candidate is None for attempt in ends):
@@ -257,22 +287,29 @@ class _Search:
 def trim(sim, log=print):
     search = _Search(sim, log)
     middle = sim.vdd / 2
+    sim.input_code = START_INPUT
 
     q = search.choose_q(START_COARSE, middle, "q")
     c = search.choose_coarse(q)
     final = search.tune(q, c, "vtune")
 
-    # The bandwidth moves with the tank capacitance, so the Q code is chosen again where we ended.
-    again = search.choose_q(c, final.vtune, "q again")
-    if again != q:
-        log(f"Q code {again} is the widest under {BW_CEILING / 1e6:.0f} MHz at the tuned point, choosing the Q code again")
+    # The bandwidth and gain move with the tank capacitance and the input stage, so both codes are
+    # chosen where we ended, and the centre is tuned again if either changed.
+    again, code = search.choose_setting(c, final.vtune)
+    if (again, code) != (q, START_INPUT):
+        log(f"Q code {again} and input code {code} are chosen at the tuned point, tuning again")
         q = again
         final = search.tune(q, c, "vtune again")
+    nf = sim.noise_figure(q, c, final.vtune, final.fc_hz)
+    log(f"final        noise figure {nf:.3f} dB at {final.fc_hz / 1e9:.4f} GHz")
     ok, reason = qualifies(final)
     if not ok:
-        search.fail(f"final point q={q} c={c} vtune={final.vtune:.4f} V fails: {reason}")
+        search.fail(f"final point q={q} c={c} i={code} vtune={final.vtune:.4f} V fails: {reason}")
+    if final.gain_db < GAIN_TARGET or nf > NF_MAX:
+        search.fail(f"final point q={q} c={c} i={code} vtune={final.vtune:.4f} V gives {final.gain_db:.2f} dB "
+                    f"and {nf:.3f} dB of noise figure")
 
-    return TrimResult(q, c, final.vtune, final, tuple(search.tried))
+    return TrimResult(q, c, final.vtune, code, nf, final, tuple(search.tried))
 
 
 # FIGURES OF A TRIMMED CORNER
@@ -306,12 +343,12 @@ def bandwidth_step(result, neighbours):
 def codes_differing(result, committed, shifted):
     """How many of the committed (q, c, vtune) differ from the trimmed codes.
 
-    q and c differ when they are not equal. vtune differs when, at the trimmed q and c, it moves the
-    centre more than FC_TOLERANCE from the trimmed centre. A centre that cannot be measured counts
-    as moved.
+    q, c and the input code differ when they are not equal. vtune differs when, at the trimmed
+    codes, it moves the centre more than FC_TOLERANCE from the trimmed centre. A centre that
+    cannot be measured counts as moved.
     """
-    q, c, _ = committed
-    count = int(q != result.q) + int(c != result.c)
+    q, c, _, code = committed
+    count = int(q != result.q) + int(c != result.c) + int(code != result.i)
     if isinstance(shifted, MeasureError):
         return count + 1, None
     shift = shifted.fc_hz - result.candidate.fc_hz
@@ -324,6 +361,7 @@ def bench(sim, corner_index, committed, folder, log=print):
     try:
         result = trim(sim, log=log)
         q, c, vtune = result.q, result.c, result.vtune
+        sim.input_code = result.i
         neighbours = [q + side for side in (-1, 1) if q + side in Q_CODES]
         points = [(other, c, vtune) for other in neighbours] + [(q, c, committed[corner_index][2])]
         checks = measure_many(sim, points)
@@ -340,13 +378,14 @@ def bench(sim, corner_index, committed, folder, log=print):
     low, high = spare_codes(q)
     for note in notes:
         print(f"note: {note}")
-    committed_q, committed_c, committed_vtune = committed[corner_index]
-    print(f"note: committed codes q={committed_q} c={committed_c} vtune={committed_vtune:.4f} V")
+    committed_q, committed_c, committed_vtune, committed_i = committed[corner_index]
+    print(f"note: committed codes q={committed_q} c={committed_c} i={committed_i} vtune={committed_vtune:.4f} V")
     if shift is None:
         print(f"note: the committed vtune cannot be measured at q={q} c={c}: {checks[-1]}")
 
     figures = [
-        ("trim_q", q), ("trim_c", c), ("trim_vtune_v", f"{vtune:.4f}"),
+        ("trim_q", q), ("trim_c", c), ("trim_i", result.i), ("trim_vtune_v", f"{vtune:.4f}"),
+        ("trim_nf_db", f"{result.nf_db:.3f}"),
         ("trim_fc_mhz", f"{best.fc_hz / 1e6:.2f}"), ("trim_bw_mhz", f"{best.bw_hz / 1e6:.2f}"),
         ("trim_gain_db", f"{best.gain_db:.3f}"), ("trim_g_centre_us", f"{best.g_centre_s * 1e6:.1f}"),
         ("step_mhz", f"{step / 1e6:.2f}"),
@@ -358,7 +397,7 @@ def bench(sim, corner_index, committed, folder, log=print):
     for name, value in figures:
         print(f"{name} = {value}")
 
-    record = {"corner_index": corner_index, "q": q, "c": c, "vtune": vtune, **asdict(best)}
+    record = {"corner_index": corner_index, "q": q, "c": c, "vtune": vtune, "i": result.i, **asdict(best)}
     (folder / RESULT_FILE).write_text(json.dumps(record, indent=1) + "\n")
     return 0
 
@@ -383,32 +422,32 @@ def format_table(table):
 
 # TRIM TABLE
 
-PARAM = re.compile(r"^\.param trim_(q|c|vtune) = "
+PARAM = re.compile(r"^\.param trim_(q|c|vtune|i) = "
                    r"\{corner_index == 1 \? (\S+) : corner_index == 2 \? (\S+) : (\S+)\}$", re.M)
 
 
 def read_codes(path=TABLE):
-    """The (q, c, vtune) of each corner index in a table written by write_table."""
+    """The (q, c, vtune, i) of each corner index in a table written by write_table."""
     text = Path(path).read_text()
     found = {name: (slow, fast, typical) for name, slow, fast, typical in PARAM.findall(text)}
-    if sorted(found) != ["c", "q", "vtune"]:
-        raise ValueError(f"{path}: needs one trim_q, trim_c and trim_vtune line each, found {sorted(found)}")
+    if sorted(found) != ["c", "i", "q", "vtune"]:
+        raise ValueError(f"{path}: needs one trim_q, trim_c, trim_vtune and trim_i line each, found {sorted(found)}")
     codes = {}
     for index, position in ((0, 2), (1, 0), (2, 1)):
         try:
-            q, c = int(found["q"][position]), int(found["c"][position])
+            q, c, code = int(found["q"][position]), int(found["c"][position]), int(found["i"][position])
             vtune = float(found["vtune"][position])
         except ValueError as error:
             raise ValueError(f"{path}: corner {CORNER_NAMES[index]}: {error}") from None
-        codes[index] = (q, c, vtune)
+        codes[index] = (q, c, vtune, code)
     check_codes(codes)
     return codes
 
 
 def check_codes(results):
-    for index, (q, c, vtune) in results.items():
-        if q not in Q_CODES or c not in COARSE_CODES or not math.isfinite(vtune):
-            raise ValueError(f"corner {index}: codes q={q} c={c} vtune={vtune} are out of range")
+    for index, (q, c, vtune, code) in results.items():
+        if q not in Q_CODES or c not in COARSE_CODES or code not in INPUT_CODES or not math.isfinite(vtune):
+            raise ValueError(f"corner {index}: codes q={q} c={c} i={code} vtune={vtune} are out of range")
 
 
 def write_table(path, results, note):
@@ -423,12 +462,14 @@ def write_table(path, results, note):
     q = {index: str(int(codes[0])) for index, codes in results.items()}
     c = {index: str(int(codes[1])) for index, codes in results.items()}
     vtune = {index: f"{codes[2]:.4f}" for index, codes in results.items()}
+    code = {index: str(int(codes[3])) for index, codes in results.items()}
     lines = ["* Generated by qtank/trim.py (make trim). Do not edit."]
     lines += [f"* {line}".rstrip() for line in str(note).splitlines()]
     lines += [
         f".param trim_q = {select(q)}",
         f".param trim_c = {select(c)}",
         f".param trim_vtune = {select(vtune)}",
+        f".param trim_i = {select(code)}",
     ]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -441,13 +482,13 @@ def read_result(path):
     try:
         record = json.loads(path.read_text())
         index = record["corner_index"]
-        codes = (record["q"], record["c"], record["vtune"])
+        codes = (record["q"], record["c"], record["vtune"], record["i"])
         figures = (record["fc_hz"], record["bw_hz"], record["gain_db"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ValueError(f"{path}: not a trim result ({error})") from None
     if index not in CORNER_NAMES:
         raise ValueError(f"{path}: corner index {index!r} is not one of {sorted(CORNER_NAMES)}")
-    if not all(isinstance(value, int) and not isinstance(value, bool) for value in codes[:2]) \
+    if not all(isinstance(value, int) and not isinstance(value, bool) for value in (*codes[:2], codes[3])) \
             or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (codes[2], *figures)):
         raise ValueError(f"{path}: codes or figures are not finite numbers")
     return index, codes, figures
@@ -470,7 +511,7 @@ def main(argv=None):
             if index in results:
                 raise ValueError(f"two results for corner {CORNER_NAMES[index]}")
             results[index] = codes
-            notes[index] = (f"Corner {CORNER_NAMES[index]}: q={codes[0]} c={codes[1]} vtune={codes[2]:.4f} V "
+            notes[index] = (f"Corner {CORNER_NAMES[index]}: q={codes[0]} c={codes[1]} i={codes[3]} vtune={codes[2]:.4f} V "
                             f"gives fc {fc / 1e9:.4f} GHz, bw {bw / 1e6:.1f} MHz, gain {gain:.2f} dB.")
         missing = [index for index in CORNER_NAMES if index not in results]
         if missing and not args.keep:
@@ -480,7 +521,7 @@ def main(argv=None):
             for index in missing:
                 results[index] = kept[index]
                 notes[index] = (f"Corner {CORNER_NAMES[index]}: q={kept[index][0]} c={kept[index][1]} "
-                                f"vtune={kept[index][2]:.4f} V kept from the previous table, not trimmed.")
+                                f"i={kept[index][3]} vtune={kept[index][2]:.4f} V kept from the previous table, not trimmed.")
         note = "\n".join(notes[index] for index in sorted(notes))
         write_table(args.out, results, note)
     except ValueError as error:

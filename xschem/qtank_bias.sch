@@ -21,8 +21,8 @@ and buffer legs} 1140 -250 0 0 0.2 0.2 {}
 T {degenerated copy of the
 reference, about 49 uA} 1140 -115 0 0 0.2 0.2 {}
 T {sets the Widlar current} 1150 135 0 0 0.2 0.2 {}
-T {about 40 uA into the replica, 1 mA
-a side in the input pair, for NF at slow} 1840 -250 0 0 0.2 0.2 {}
+T {base of the input current code: 0.69 of
+the replica current at code 2} 1840 -250 0 0 0.2 0.2 {}
 T {two fingers of the input device,
 ratio 25} 1840 -115 0 0 0.2 0.2 {}
 T {carries the DC drop of the
@@ -186,7 +186,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -230 0 0 {name=MPI
 l=0.5u
-w=3.2u
+w=2.2u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -394,3 +394,58 @@ C {lab_pin.sym} 540 -260 0 0 {name=l40 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 540 -200 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {bleeds Vgs/R off iref, so the tails
 rise at ff and hot, where the pair is weaker} 580 -250 0 0 0.2 0.2 {}
+T {INPUT CURRENT CODE} 1600 400 0 0 0.3 0.3 {}
+T {0.16 of the replica current a step, so the
+trim holds the gain near 36.5 dB at each corner} 1600 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 560 0 0 {name=MPI0
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 530 0 1 {name=lMPI0s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 590 0 1 {name=lMPI0d sig_type=std_logic lab=pi0}
+C {lab_pin.sym} 1680 560 0 0 {name=lMPI0g sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1720 560 0 1 {name=lMPI0b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 700 0 0 {name=SI0
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 670 0 1 {name=lSI0d sig_type=std_logic lab=pi0}
+C {lab_pin.sym} 1720 730 0 1 {name=lSI0s sig_type=std_logic lab=vb_in}
+C {lab_pin.sym} 1680 700 0 0 {name=lSI0g sig_type=std_logic lab=i0}
+C {lab_pin.sym} 1720 700 0 1 {name=lSI0b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 560 0 0 {name=MPI1
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1970 530 0 1 {name=lMPI1s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1970 590 0 1 {name=lMPI1d sig_type=std_logic lab=pi1}
+C {lab_pin.sym} 1930 560 0 0 {name=lMPI1g sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1970 560 0 1 {name=lMPI1b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 700 0 0 {name=SI1
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1970 670 0 1 {name=lSI1d sig_type=std_logic lab=pi1}
+C {lab_pin.sym} 1970 730 0 1 {name=lSI1s sig_type=std_logic lab=vb_in}
+C {lab_pin.sym} 1930 700 0 0 {name=lSI1g sig_type=std_logic lab=i1}
+C {lab_pin.sym} 1970 700 0 1 {name=lSI1b sig_type=std_logic lab=vss}
+T {bit switch, on at vdd
+with vb_in at its source} 1740 760 0 0 0.2 0.2 {}
+C {ipin.sym} -360 -90 0 0 {name=p9 lab=i0}
+C {ipin.sym} -360 -60 0 0 {name=p10 lab=i1}
