@@ -105,6 +105,11 @@ for pair in xref.each_device_pair(pairs[0]):
     elif LETTERS.get(model) == "R":
         nodes = list(terminals.values())
         parameters = f"w={size(values['w'])} l={size(values['l'])} m=1 b={values['b']:g}"
+        # The kit's LVS joins alike resistors in parallel into one with m; each is written out again as drawn.
+        joined = round(values.get("m", 1))
+        if joined > 1:
+            nets.update(nodes)
+            devices += [f"X{wanted.name}_{index} {' '.join(nodes)} {model} {parameters}" for index in range(1, joined)]
     elif model == "cap_cmim":
         # The kit's LVS joins caps in parallel into one device; each is written out again as drawn.
         nodes = [terminals["mim_top"], terminals["mim_btm"]]

@@ -3,14 +3,6 @@ import pya
 TECH = "sg13g2"
 LIB = "SG13_dev"
 
-FINGER = 2.0                          # finger width of every MOS
-PITCH = {"0.13u": 0.51, "0.5u": 0.88}  # finger pitch of the kit's nmos
-GAP = 0.6                             # Activ gap between slots
-BAR = 0.27                            # Metal2 strap height
-END = 0.15                            # strap overhang past a track
-ROW_PITCH = 7.5
-S_OFFSET = -3.3                       # switch row below the mirror row
-
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -60,35 +52,36 @@ def array(name, x1, y1, x2, y2, size, space, margin):
             box(name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
 
 
+def cut(name, x, y):
+    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def via1(x, y):
-    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    cut("Via1", x, y)
     box("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-
-
-def via2(x, y):
-    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def via3(x, y):
-    box("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("Metal4", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
 def stack(x, y):
     """Metal1 to Metal3 on a horizontal Metal1 bar."""
-    box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    cut("Via1", x, y)
     box("Metal2", x - 0.3, y - 0.145, x + 0.3, y + 0.145)
-    box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    cut("Via2", x, y)
     box("Metal3", x - 0.3, y - 0.145, x + 0.3, y + 0.145)
+
+
+def up_to_metal4(x, y):
+    """Via2 and Via3 on one spot, from a Metal2 strap to a Metal4 line."""
+    cut("Via2", x, y)
+    box("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    cut("Via3", x, y)
 
 
 def track(x, y1, y2, metal="Metal3"):
     box(metal, x - 0.15, min(y1, y2) - 0.15, x + 0.15, max(y1, y2) + 0.15)
 
 
-def bar(y, x1, x2):
-    box("Metal2", x1, y - BAR / 2, x2, y + BAR / 2)
+def rail(y, x1, x2, metal="Metal3"):
+    box(metal, min(x1, x2) - 0.15, y - 0.15, max(x1, x2) + 0.15, y + 0.15)
 
 
 def ptap(x1, y1, x2, y2):
@@ -116,85 +109,275 @@ def gate_bar(x1, x2, y, pitch):
         x += max(pitch, 0.4)
 
 
-def width(length, fingers):
-    return PITCH[length] * fingers + 0.3
+# TAIL ARRAYS
+# Each side holds 3 rows of 11 unit columns, a dummy at each end. Rows 0 and 2 are alike and every
+# row is symmetric about its middle column, so each group's centroid falls on its side's centre.
+# Groups: 0 always on (10 units), 1 to 4 the bits q0 to q3 (1, 2, 4 and 8 units), d dummy.
+ROWS = ["d040404040d", "dd3231323dd", "d040404040d"]
+GATE = {"0": "vdd", "1": "q0", "2": "q1", "3": "q2", "4": "q3"}
+UNIT_PITCH = 3.0
+ROW_PITCH = 11.7
+INNER = 3.0                                      # |x| of the inner dummy column
+OUTER = INNER + len(ROWS[0]) * UNIT_PITCH + 0.5  # |x| of the first outer spine
+RING = OUTER + 3.3
+PITCH = 0.51                                     # finger pitch of the kit's nmos
+
+# unit geometry, x from the unit's inner edge, y from the bottom of the T row
+T_TOP = 2.8
+S_TOP = -0.7
+S_BOTTOM = S_TOP - 1.87
+R_BAR = S_BOTTOM - 0.35
+Q_BAR = S_BOTTOM - 0.9
+R_X = 1.5
+R_Y = S_BOTTOM - 3.8
+TAP_Y = R_Y - 1.3
+VB_Y = T_TOP + 0.6
+S_STRAP = 1.4
+LANE = {"a": 0.25, "q": 1.2, "r": 2.28}
+FIRST_VIA = {"a": -0.35, "q": Q_BAR, "r": R_BAR}
+
+# Metal3 track slots under each row, by kind and group; the single unit of q0 needs no a or r track.
+TRACKS = {
+    "d040404040d": {"a0": 0, "a4": 1, "r0": 4, "r4": 5, "q0": 7, "q4": 8},
+    "dd3231323dd": {"a3": 0, "a2": 1, "r3": 4, "r2": 5, "q3": 7, "q2": 8, "q1": 9},
+}
+OUTER_SPINES = ["a0", "r0", "a4", "r4"]
+MIDDLE_SPINES = {-0.8: "0", 0.8: "4"}
 
 
-def dummy(x, y, length, tie_y):
+def track_y(row_y, slot):
+    return row_y - 0.35 - 0.6 * slot
+
+
+# The 5.6 um switch cannot be three equal fingers on the 5 nm grid, so each unit switch is a
+# two-finger part of 3.73 um and a one-finger part of 1.87 um; the kit's LVS adds them up to 56 um
+# for the always-on stack exactly as drawn in the schematic.
+t_cell = pcell("nmos", model="sg13_lv_nmos", w="5.6u", l="0.13u", ng="2")
+s_two = pcell("nmos", model="sg13_lv_nmos", w="3.73u", l="0.13u", ng="2")
+s_one = pcell("nmos", model="sg13_lv_nmos", w="1.87u", l="0.13u", ng="1")
+r_cell = pcell("rppd", w="0.88u", l="1.75u", b="0")
+
+
+def unit(sign, x, y, group):
+    """One T, S and R stack; x is its inner edge. Returns the lanes' x by kind."""
+    def lbox(name, x1, y1, x2, y2):
+        box(name, sign * (x + x1), y + y1, sign * (x + x2), y + y2)
+
+    def put(cell, dx, dy):
+        if sign > 0:
+            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x + dx, y + dy))))
+        else:
+            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(-(x + dx), y + dy))))
+
+    put(t_cell, 0, 0)
+    put(s_two, 0, S_TOP - 1.865)
+    put(s_one, 1.62, S_BOTTOM)
+    put(r_cell, R_X, R_Y)
+
+    # bottom pin of R to the row's tap
+    lbox("Metal1", R_X + 0.02, TAP_Y, R_X + 0.86, R_Y - 0.13)
+
+    if group == "d":
+        # every terminal on vss: one poly bar under both rows of gates, all columns on Metal1
+        lbox("GatPoly", 0.34, -0.52, 2.09, -0.18)
+        for cx in (0.44, 0.95, 1.46):
+            lbox("Cont", cx, -0.43, cx + 0.16, -0.27)
+        lbox("Metal1", 0.07, -0.5, 2.86, -0.2)
+        for cx in (0.15, 0.66, 1.17):
+            lbox("Metal1", cx - 0.08, -0.5, cx + 0.08, 0.0)
+            lbox("Metal1", cx - 0.08, S_TOP, cx + 0.08, -0.2)
+        for cx in (1.77, 2.28):
+            lbox("Metal1", cx - 0.08, S_TOP, cx + 0.08, -0.2)
+        lbox("Metal1", R_X + 0.02, R_Y + 1.88, 2.86, R_Y + 2.18)
+        lbox("Metal1", 2.56, TAP_Y, 2.86, -0.2)
+        return None
+
+    # gate of T up to the vb_tail bar
+    for centre in (0.405, 0.915):
+        lbox("GatPoly", centre - 0.065, T_TOP + 0.17, centre + 0.065, VB_Y - 0.14)
+
+    # drain of T to the s strap
+    via1(sign * (x + 0.66), y + S_STRAP)
+
+    # a: sources of T and drains of S
+    lbox("Metal1", 0.07, S_TOP, 0.23, 0.0)
+    lbox("Metal1", 1.09, S_TOP, 1.25, 0.0)
+    lbox("Metal1", 1.69, S_TOP, 1.85, -0.26)
+    lbox("Metal1", 0.07, -0.44, 1.85, -0.26)
+
+    # r: sources of S and the top pin of R
+    lbox("Metal1", 0.58, R_BAR - 0.09, 0.74, S_BOTTOM + 0.005)
+    lbox("Metal1", 2.2, R_BAR - 0.09, 2.36, S_BOTTOM)
+    lbox("Metal1", 0.58, R_BAR - 0.09, 2.36, R_BAR + 0.09)
+
+    # gate of S down to the q bar
+    for centre in (0.405, 0.915, 2.025):
+        lbox("GatPoly", centre - 0.065, Q_BAR + 0.14, centre + 0.065, S_BOTTOM - 0.17)
+    lbox("GatPoly", 0.34, Q_BAR - 0.15, 2.09, Q_BAR + 0.15)
+    lbox("Metal1", 0.34, Q_BAR - 0.13, 2.09, Q_BAR + 0.13)
+    for cx in (0.44, 0.95, 1.46):
+        lbox("Cont", cx, Q_BAR - 0.08, cx + 0.16, Q_BAR + 0.08)
+
+    lanes = {kind: sign * (x + offset) for kind, offset in LANE.items()}
+    for kind, lx in lanes.items():
+        via1(lx, y + FIRST_VIA[kind])
+    via1(lanes["r"], y + R_Y + 2.03)
+    return lanes
+
+
+def lane(lx, y1, y2):
+    low, high = min(y1, y2), max(y1, y2)
+    if high - low < 0.3:
+        high = low + 0.3
+    box("Metal2", lx - 0.13, low - 0.15, lx + 0.13, high + 0.15)
+
+
+centroids = {}
+spine_ends = {}
+for sign, side in ((-1, "p"), (1, "n")):
+    for row, pattern in enumerate(ROWS):
+        y = -row * ROW_PITCH
+        slots = TRACKS[pattern]
+        units = {}
+        for column, group in enumerate(pattern):
+            x = INNER + column * UNIT_PITCH
+            lanes = unit(sign, x, y, group)
+            if lanes is not None:
+                units.setdefault(group, []).append(lanes)
+                centroids.setdefault((side, group), []).append((sign * (x + 1.3), y - 2.0))
+
+        # vb_tail bar over the T gates, its Metal1 on to the middle spine
+        columns = [INNER + column * UNIT_PITCH for column, group in enumerate(pattern) if group != "d"]
+        inner, outer = min(columns), max(columns)
+        gate_bar(*sorted((sign * (inner + 0.34), sign * (outer + 0.98))), y + VB_Y, PITCH)
+        box("Metal1", 0.0, y + VB_Y - 0.13, sign * (outer + 0.98), y + VB_Y + 0.13)
+
+        # s strap over the T drains
+        box("Metal2", sign * (inner + 0.36), y + S_STRAP - 0.15, sign * (outer + 0.96), y + S_STRAP + 0.15)
+
+        # a, r and q of every group
+        for group, members in units.items():
+            for kind in ("a", "r", "q"):
+                net = GATE[group] if kind == "q" else f"{kind}{group}{side}"
+                xs = sorted((lanes[kind] for lanes in members), key=abs)
+                start = y + FIRST_VIA[kind]
+                slot = slots.get(kind + group)
+                for lx in xs:
+                    ends = [start]
+                    if kind == "r":
+                        ends.append(y + R_Y + 2.03)
+                    if slot is not None:
+                        ends.append(track_y(y, slot))
+                        cut("Via2", lx, track_y(y, slot))
+                    lane(lx, min(ends), max(ends))
+                if kind != "q":
+                    text(net, "Metal2", xs[0], start)
+                if slot is None:
+                    continue
+                ty = track_y(y, slot)
+                if kind == "q":
+                    rail(ty, 0.0, xs[-1])
+                elif kind + group in OUTER_SPINES:
+                    spine = sign * (OUTER + 0.6 * OUTER_SPINES.index(kind + group))
+                    rail(ty, xs[0], spine)
+                    cut("Via3", spine, ty)
+                    spine_ends.setdefault(spine, []).append(ty)
+                else:
+                    rail(ty, xs[0], xs[-1])
+
+        # substrate tap under the row
+        ptap(-RING + 0.8, y + TAP_Y - 0.25, RING - 0.8, y + TAP_Y + 0.25)
+        box("Metal1", -RING, y + TAP_Y - 0.23, RING, y + TAP_Y + 0.23)
+
+# SPINES
+# Outer spines join the a and r tracks of the groups in rows 0 and 2, middle ones the shared gates.
+for spine, ends in spine_ends.items():
+    track(spine, min(ends), max(ends), "Metal4")
+last_y = -(len(ROWS) - 1) * ROW_PITCH
+for row in range(len(ROWS)):
+    y = -row * ROW_PITCH
+    cut("Via1", 0.0, y + VB_Y)
+    box("Metal2", -0.2, y + VB_Y - 0.2, 0.2, y + VB_Y + 0.2)
+    up_to_metal4(0.0, y + VB_Y)
+track(0.0, VB_Y, last_y + VB_Y, "Metal4")
+for spine, gate in MIDDLE_SPINES.items():
+    ends = [track_y(-row * ROW_PITCH, TRACKS[pattern]["q" + gate])
+            for row, pattern in enumerate(ROWS) if "q" + gate in TRACKS[pattern]]
+    for ty in ends:
+        cut("Via3", spine, ty)
+    track(spine, min(ends), max(ends), "Metal4")
+bottom_strip = last_y + TAP_Y
+
+# CROSS-COUPLED PAIR
+# M5 (A) and M6 (B) in A BB A B AA B slots of five fingers: common centroid, and the s_p pieces
+# mirror the s_n pieces about the axis. M5 gates come out below onto tank_n, M6 gates above onto tank_p.
+FINGER = 2.0
+GAP = 0.6
+BAR = 0.27
+END = 0.15
+Y_LOW = VB_Y + 1.2     # s_n join
+Y_UP = Y_LOW + 3.0     # s_p join
+Y_PAIR = Y_UP + 1.6
+
+
+def width(fingers):
+    return PITCH * fingers + 0.3
+
+
+def bar(y, x1, x2):
+    box("Metal2", x1, y - BAR / 2, x2, y + BAR / 2)
+
+
+def dummy(x, y, tie_y):
     """Two fingers with gate, source and drain on vss, strapped to the Metal1 at tie_y."""
-    pitch = PITCH[length]
-    gate = float(length[:-1])
-    place(pcell("nmos", model="sg13_lv_nmos", w=f"{2 * FINGER:g}u", l=length, ng="2"), pya.DTrans(pya.DVector(x, y)))
+    place(pcell("nmos", model="sg13_lv_nmos", w=f"{2 * FINGER:g}u", l="0.13u", ng="2"), pya.DTrans(pya.DVector(x, y)))
     for index in range(2):
-        centre = x + 0.15 + pitch * (index + 0.5)
-        box("GatPoly", centre - gate / 2, y - 0.45, centre + gate / 2, y - 0.18)
-    right = x + width(length, 2)
-    gate_bar(x + 0.3, right - 0.3, y - 0.6, pitch)
+        centre = x + 0.15 + PITCH * (index + 0.5)
+        box("GatPoly", centre - 0.065, y - 0.45, centre + 0.065, y - 0.18)
+    right = x + width(2)
+    gate_bar(x + 0.3, right - 0.3, y - 0.6, PITCH)
     box("Metal1", x, min(y - 0.73, tie_y), right, max(y + FINGER, tie_y))
     return right
 
 
-def packed(length, fingers):
+def packed(fingers):
     """Left edges of slots placed GAP apart and centred on x = 0."""
-    total = sum(width(length, count) for count in fingers) + GAP * (len(fingers) - 1)
+    total = sum(width(count) for count in fingers) + GAP * (len(fingers) - 1)
     lefts, x = [], -total / 2
     for count in fingers:
         lefts.append(x)
-        x += width(length, count) + GAP
+        x += width(count) + GAP
     return lefts
 
 
-def centred(length, fingers, edge=None):
-    """Left edges of P N N P slots that put both sides' finger centroids on x = 0.
-
-    Unequal slots of one side are spread in inverse ratio to their fingers. Without edge the
-    slots are as close as GAP allows; with edge the P slots reach out to +-edge."""
-    pl, nl, nr, pr = fingers
-    half = {count: width(length, count) / 2 for count in fingers}
-    spread = max((GAP / 2 + half[nl]) / nr, (GAP / 2 + half[nr]) / nl)
-    n_left, n_right = -spread * nr - half[nl], spread * nl + half[nr]
-    if edge is None:
-        scale = max((GAP + half[pl] - n_left) / pr, (n_right + GAP + half[pr]) / pl)
-    else:
-        scale = min((edge - half[pl]) / pr, (edge - half[pr]) / pl)
-    centres = (-scale * pr, -spread * nr, spread * nl, scale * pl)
-    return [round((c - half[count]) / 0.005) * 0.005 for c, count in zip(centres, fingers)]
-
-
-def mos_row(y, length, slots, level, tie_y, span):
-    """Slots: (left edge, drain, source, gate side, fingers, mirrored). Returns the columns of each slot by net.
-
-    A mirrored slot has its source column 0 on its right edge, so both halves of a row
-    read outwards the same way."""
-    pitch = PITCH[length]
-    gate = float(length[:-1])
+def mos_row(y, slots, level, tie_y, span):
+    """Slots: (left edge, drain, source, gate side, fingers). Returns the columns of each slot by net."""
     per_slot = []
     sides = set()
-    for left, drain, source, side, fingers, mirrored in slots:
-        right = left + width(length, fingers)
-        cell = pcell("nmos", model="sg13_lv_nmos", w=f"{FINGER * fingers:g}u", l=length, ng=str(fingers))
-        place(cell, pya.DTrans(pya.DTrans.M90, pya.DVector(right, y)) if mirrored else pya.DTrans(pya.DVector(left, y)))
+    for left, drain, source, side, fingers in slots:
+        place(pcell("nmos", model="sg13_lv_nmos", w=f"{FINGER * fingers:g}u", l="0.13u", ng=str(fingers)),
+              pya.DTrans(pya.DVector(left, y)))
         columns = {}
         for index in range(fingers + 1):
             net = drain if index % 2 else source
-            cx = right - 0.15 - pitch * index if mirrored else left + 0.15 + pitch * index
+            cx = left + 0.15 + PITCH * index
             via1(cx, level[net])
             columns.setdefault(net, []).append(cx)
         for index in range(fingers):
-            centre = left + 0.15 + pitch * (index + 0.5)
+            centre = left + 0.15 + PITCH * (index + 0.5)
             if side == "down":
-                box("GatPoly", centre - gate / 2, y - 0.45, centre + gate / 2, y - 0.18)
+                box("GatPoly", centre - 0.065, y - 0.45, centre + 0.065, y - 0.18)
             else:
-                box("GatPoly", centre - gate / 2, y + FINGER + 0.18, centre + gate / 2, y + FINGER + 0.45)
+                box("GatPoly", centre - 0.065, y + FINGER + 0.18, centre + 0.065, y + FINGER + 0.45)
         sides.add(side)
         per_slot.append(columns)
     left, right = span
     if "down" in sides:
-        gate_bar(left, right, y - 0.6, pitch)
+        gate_bar(left, right, y - 0.6, PITCH)
     if "up" in sides:
-        gate_bar(left, right, y + FINGER + 0.6, pitch)
-    dummy(left - GAP - width(length, 2), y, length, tie_y)
-    dummy(right + GAP, y, length, tie_y)
+        gate_bar(left, right, y + FINGER + 0.6, PITCH)
+    dummy(left - GAP - width(2), y, tie_y)
+    dummy(right + GAP, y, tie_y)
     return per_slot
 
 
@@ -202,170 +385,14 @@ def merged(per_slot, net):
     return sorted(x for columns in per_slot for x in columns.get(net, []))
 
 
-def middle_source(columns, source):
-    """Source column nearest the slot centre, at least two pitches in from the outer edge."""
-    xs = columns[source]
-    return xs[max(1, len(xs) // 2)]
-
-
-# TAIL ROWS
-# group, switch gate, fingers of each slot: P outer left, N inner left, N inner right, P outer right.
-# Each group sits ABBA about x = 0; the always-on 74 fingers a side are 38 in one row and 36 in the other.
-ROWS = [
-    ("0", "vdd", (19, 19, 19, 19)),
-    ("0", "vdd", (18, 18, 18, 18)),
-    ("4", "q3", (12, 12, 12, 12)),
-    ("4", "q3", (12, 12, 12, 12)),
-    ("3", "q2", (12, 12, 12, 12)),
-    ("2", "q1", (6, 6, 6, 6)),
-    ("1", "q0", (3, 3, 3, 3)),
-]
-RES_WIDTH = {"0": 6.13, "1": 0.5, "2": 0.99, "3": 1.99, "4": 3.99}
-TWO_ROWS = {group for group, _, _ in ROWS if sum(1 for row in ROWS if row[0] == group) > 1}
-
-# The P slots of every mirror row sit at the same outer edges, so s_p drops onto one straight
-# track per side and never runs beside s_n. s_n stays in the middle on a spine at x = 0.
-HALF = max(sum(width("0.5u", n) for n in fingers) + 3 * GAP for _, _, fingers in ROWS) / 2
-EDGE = HALF + GAP + width("0.5u", 2)
-A_TRACK = EDGE + 0.8
-R_TRACK = EDGE + 1.4
-RES_X = EDGE + 2.8
-RING = RES_X + max(RES_WIDTH.values()) + 1.2
-SP_TRACK = HALF - 0.15 - PITCH["0.5u"]  # over column 1 of the P slots
-VB_SPINE = HALF - width("0.5u", 19) - GAP / 2  # in the P to N gap of the widest rows
-Q_LINK = 13.0
-T_LEVEL = {"a": 0.25, "s": 1.75}
-
-first_row = {}
-switch_gates = {}
-for index, (group, switch, fingers) in enumerate(ROWS):
-    y = -index * ROW_PITCH
-    ys = y + S_OFFSET
-    strip = y - 4.75
-    p, n = f"{group}p", f"{group}n"
-    first = group not in first_row
-    if first:
-        first_row[group] = index
-
-    # mirror row, slots spread to the outer edges
-    sides = ["p", "n", "n", "p"]
-    lefts = centred("0.5u", fingers, HALF)
-    mirror_level = {"s_p": y + T_LEVEL["s"], "s_n": y + T_LEVEL["s"], "a" + p: y + T_LEVEL["a"], "a" + n: y + T_LEVEL["a"]}
-    mirror = mos_row(y, "0.5u", [(x, "s_" + s, "a" + group + s, "down", f, slot > 1)
-                                 for slot, (x, s, f) in enumerate(zip(lefts, sides, fingers))],
-                     mirror_level, strip, (lefts[0], lefts[3] + width("0.5u", fingers[3])))
-
-    # switch row, close packed
-    switch_level = {"r" + n: ys + 0.25, "r" + p: ys + 0.75, "a" + n: ys + 1.25, "a" + p: ys + 1.75}
-    switch_lefts = centred("0.13u", fingers)
-    switch_row = mos_row(ys, "0.13u", [(x, "a" + group + s, "r" + group + s, "down", f, slot > 1)
-                                   for slot, (x, s, f) in enumerate(zip(switch_lefts, sides, fingers))],
-                     switch_level, strip, (switch_lefts[0], switch_lefts[-1] + width("0.13u", fingers[-1])))
-
-    # s straps, each over its own slots only
-    for slot, x in ((0, -SP_TRACK), (3, SP_TRACK)):
-        xs = mirror[slot]["s_p"] + [x]
-        bar(mirror_level["s_p"], min(xs) - 0.15, max(xs) + 0.15)
-        via2(x, mirror_level["s_p"])
-    xs = mirror[1]["s_n"] + mirror[2]["s_n"]
-    bar(mirror_level["s_n"], min(xs) - 0.15, max(xs) + 0.15)
-    via2(0.0, mirror_level["s_n"])
-    if index == 0:
-        text("s_p", "Metal2", -SP_TRACK, mirror_level["s_p"])
-        text("s_n", "Metal2", 0.0, mirror_level["s_n"])
-
-    # a straps per slot, dropped to the switch row in Metal3
-    drops = {"a" + p: [], "a" + n: []}
-    for slot, s in enumerate(sides):
-        net = "a" + group + s
-        xs = mirror[slot][net]
-        bar(mirror_level[net], min(xs) - 0.15, max(xs) + 0.15)
-        x = middle_source(mirror[slot], net)
-        via2(x, mirror_level[net])
-        via2(x, switch_level[net])
-        track(x, mirror_level[net], switch_level[net])
-        drops[net].append(x)
-
-    # switch straps, joined to the group's other row through the A and R tracks
-    for sign, net in ((-1, "a" + p), (1, "a" + n)):
-        xs = merged(switch_row, net) + drops[net]
-        if group in TWO_ROWS:
-            xs.append(sign * A_TRACK)
-            via2(sign * A_TRACK, switch_level[net])
-            if not first:
-                upper = -first_row[group] * ROW_PITCH + S_OFFSET + switch_level[net] - ys
-                via2(sign * A_TRACK, upper)
-                track(sign * A_TRACK, upper, switch_level[net])
-        bar(switch_level[net], min(xs) - 0.15, max(xs) + 0.15)
-        if first:
-            text(net, "Metal2", drops[net][0], switch_level[net])
-
-    # degeneration resistors on the first row of a group
-    if first:
-        body = y - 4.58
-        res = pcell("rppd", w=f"{RES_WIDTH[group]:g}u", l="1.75u", b="0")
-        for sign, net in ((-1, "r" + p), (1, "r" + n)):
-            x = -RES_X - RES_WIDTH[group] if sign < 0 else RES_X
-            low, high = sorted(place(res, pya.DTrans(pya.DVector(x, body))), key=lambda b: b.center().y)
-            array("Via1", high.left, high.bottom, high.right, high.top, 0.19, 0.22, 0.05)
-            box("Metal2", high.left, high.bottom, high.right, high.top)
-            strap = switch_level[net]
-            box("Metal2", high.left, min(high.center().y, strap) - BAR / 2, high.right, max(high.center().y, strap) + BAR / 2)
-            text(net, "Metal2", high.center().x, strap)
-            xs = merged(switch_row, net)
-            if sign < 0:
-                bar(strap, high.left, max(xs) + 0.15)
-            else:
-                bar(strap, min(xs) - 0.15, high.right)
-    else:
-        # second row of a group joins the first through the R tracks
-        for sign, net in ((-1, "r" + p), (1, "r" + n)):
-            xs = merged(switch_row, net)
-            if sign < 0:
-                bar(switch_level[net], -R_TRACK - END, max(xs) + 0.15)
-            else:
-                bar(switch_level[net], min(xs) - 0.15, R_TRACK + END)
-            via2(sign * R_TRACK, switch_level[net])
-            upper = -first_row[group] * ROW_PITCH + S_OFFSET + switch_level[net] - ys
-            via2(sign * R_TRACK, upper)
-            track(sign * R_TRACK, switch_level[net], upper)
-
-    # gate taps
-    for sign in (-1, 1):
-        stack(sign * VB_SPINE, y - 0.6)
-    switch_gates.setdefault(switch, []).append(ys - 0.6)
-    if first:
-        port(switch, "Metal1", 2.5, ys - 0.6)
-
-    # substrate strip
-    ptap(-EDGE - 2.2, strip - 0.25, EDGE + 2.2, strip + 0.25)
-    box("Metal1", -RING, strip - 0.23, RING, strip + 0.09)
-
-last_y = -(len(ROWS) - 1) * ROW_PITCH
-for sign in (-1, 1):
-    track(sign * VB_SPINE, -0.6, last_y - 0.6)
-track(0.0, T_LEVEL["s"], last_y + T_LEVEL["s"])
-port("vb_tail", "Metal3", -VB_SPINE, -0.6)
-for gates in switch_gates.values():
-    if len(gates) > 1:
-        for sign in (-1, 1):
-            for y in gates:
-                stack(sign * Q_LINK, y)
-            track(sign * Q_LINK, gates[0], gates[-1])
-bottom_strip = strip
-
-# CROSS-COUPLED PAIR
-# M5 (A) and M6 (B) in A BB AA BB A slots of five fingers. M5 gates come out below
-# onto tank_n, M6 gates above onto tank_p.
-Y_PAIR = 7.2
 pair_level = {"s_p": Y_PAIR + 0.25, "s_n": Y_PAIR + 0.25, "tank_n": Y_PAIR + 1.25, "tank_p": Y_PAIR + 1.75}
 pair_strip = Y_PAIR + FINGER + 1.45
-pattern = "ABBAABBA"
-pair_lefts = packed("0.13u", [5] * len(pattern))
+pattern = "ABBABAAB"
+pair_lefts = packed([5] * len(pattern))
 pair_half = -pair_lefts[0]
-pair_slots = [(x, "tank_p", "s_p", "down", 5, False) if d == "A" else (x, "tank_n", "s_n", "up", 5, False)
+pair_slots = [(x, "tank_p", "s_p", "down", 5) if d == "A" else (x, "tank_n", "s_n", "up", 5)
               for x, d in zip(pair_lefts, pattern)]
-pair = mos_row(Y_PAIR, "0.13u", pair_slots, pair_level, pair_strip, (-pair_half, pair_half))
+pair = mos_row(Y_PAIR, pair_slots, pair_level, pair_strip, (-pair_half, pair_half))
 
 # RISING-LOSS BRANCH
 # The varicap is turned so that G1 (bm) faces RBN on the left and G2 (bp) faces RBP.
@@ -375,8 +402,8 @@ Y_VARICAP = pair_strip + 2.5
 vb_trans = pya.DTrans(pya.DTrans.R270, pya.DVector(-outline.center().x, Y_VARICAP - outline.bottom))
 g1, well, g2 = place(varicap, vb_trans)
 vb_box = vb_trans * varicap.dbbox()
-loss = pcell("rppd", w="9u", l="1u", b="0")
-TANK_X = pair_half + GAP + width("0.13u", 2) + 1.0
+loss = pcell("rppd", w="14u", l="1u", b="0")
+TANK_X = pair_half + GAP + width(2) + 1.0
 for sign, net, rot, gate in ((-1, "tank_n", pya.DTrans.R90, g1), (1, "tank_p", pya.DTrans.R270, g2)):
     shape = pya.DTrans(rot, 0, 0) * loss.dbbox()
     inner, outer = sorted(pins(loss, pya.DTrans(rot, 0, 0)), key=lambda b: sign * b.center().x)
@@ -397,7 +424,7 @@ for sign, net, rot, gate in ((-1, "tank_n", pya.DTrans.R90, g1), (1, "tank_p", p
     array("Via1", outer.left, pad[0], outer.right, pad[1], 0.19, 0.22, 0.05)
     array("Via2", outer.left, pad[0], outer.right, pad[1], 0.19, 0.22, 0.05)
     track(sign * TANK_X, pair_level[net], pad[1] - 0.15)
-    via2(sign * TANK_X, pair_level[net])
+    cut("Via2", sign * TANK_X, pair_level[net])
     port(net, "Metal3", sign * TANK_X, pair_level[net])
 
 # PAIR STRAPS AND GATE LINKS
@@ -406,60 +433,57 @@ tank_p_columns = merged(pair, "tank_p")
 bar(pair_level["tank_n"], -TANK_X - END, max(tank_n_columns) + 0.45)
 bar(pair_level["tank_p"], min(tank_p_columns) - 0.45, TANK_X + END)
 
-slot = width("0.13u", 5)
+slot = width(5)
 links = []
 for index in range(len(pattern) - 1):
     centre = pair_lefts[index + 1] - GAP / 2
-    if abs(centre) < 1.0:
-        continue  # the s_p drop takes the middle gap
     stack(centre - 0.3, Y_PAIR - 0.6)
-    via2(centre - 0.3, pair_level["tank_n"])
+    cut("Via2", centre - 0.3, pair_level["tank_n"])
     track(centre - 0.3, Y_PAIR - 0.6, pair_level["tank_n"])
     stack(centre + 0.3, Y_PAIR + FINGER + 0.6)
-    via2(centre + 0.3, pair_level["tank_p"])
+    cut("Via2", centre + 0.3, pair_level["tank_p"])
     track(centre + 0.3, Y_PAIR + FINGER + 0.6, pair_level["tank_p"])
     links += [centre - 0.3, centre + 0.3]
 
-# SOURCE DROPS
-# One Metal2 piece per run of like slots. s_p pieces drop to a Metal4 join in the channel
-# under the pair, which also takes the two side tracks; s_n pieces drop straight onto the
-# first mirror row. The drops sit clear of the gate links.
-Y_JOIN = 5.5
-groups = []
+# SOURCE JOINS
+# One Metal2 piece per run of like slots, dropped in Metal3 to its own Metal4 join: s_p above, s_n
+# below. The outermost drop of each goes on down as the spine of its side's tail array.
+runs = []
 for index, device in enumerate(pattern):
-    if groups and pattern[groups[-1][-1]] == device:
-        groups[-1].append(index)
+    if runs and pattern[runs[-1][-1]] == device:
+        runs[-1].append(index)
     else:
-        groups.append([index])
-for members in groups:
+        runs.append([index])
+drops = {"s_p": [], "s_n": []}
+for members in runs:
     net = "s_p" if pattern[members[0]] == "A" else "s_n"
     xs = sorted(x for index in members for x in pair[index][net])
     bar(pair_level[net], min(xs) - 0.15, max(xs) + 0.15)
     centre = (pair_lefts[members[0]] + pair_lefts[members[-1]] + slot) / 2
     candidates = [centre] + xs
     x = min((c for c in candidates if all(abs(c - link) >= 0.7 for link in links)), key=lambda c: abs(c - centre))
-    via2(x, pair_level[net])
-    if net == "s_p":
-        via3(x, Y_JOIN)
-        track(x, pair_level[net], Y_JOIN)
-    else:
-        via2(x, T_LEVEL["s"])
-        track(x, pair_level[net], T_LEVEL["s"])
-for sign in (-1, 1):
-    track(sign * SP_TRACK, last_y + T_LEVEL["s"], Y_JOIN)
-    via3(sign * SP_TRACK, Y_JOIN)
-box("Metal4", -SP_TRACK - 0.15, Y_JOIN - 0.15, SP_TRACK + 0.15, Y_JOIN + 0.15)
+    cut("Via2", x, pair_level[net])
+    join = Y_UP if net == "s_p" else Y_LOW
+    track(x, pair_level[net], join)
+    cut("Via3", x, join)
+    drops[net].append(x)
+for net, join in (("s_p", Y_UP), ("s_n", Y_LOW)):
+    xs = drops[net]
+    rail(join, min(xs), max(xs), "Metal4")
+    spine = min(xs, key=lambda x: -abs(x))
+    track(spine, join, last_y + S_STRAP, "Metal4")
+    for row in range(len(ROWS)):
+        up_to_metal4(spine, -row * ROW_PITCH + S_STRAP)
+    text(net, "Metal2", spine, S_STRAP)
 
 # SPLIT-SOURCE RESISTOR
-# RD stands on the axis between the s_n strap of the first mirror row and the middle s_p drop.
-split = pcell("rppd", w="1.2u", l="0.9u", b="0")
-low_pin, high_pin = sorted(place(split, pya.DTrans(pya.DVector(-0.6, 3.3))), key=lambda b: b.center().y)
-via1(0.0, low_pin.center().y)
-box("Metal2", -0.15, T_LEVEL["s"], 0.15, low_pin.center().y + 0.15)
-via1(0.0, high_pin.center().y)
-box("Metal2", -0.3, high_pin.center().y - 0.15, 0.3, high_pin.center().y + 0.15)
-via2(0.0, high_pin.center().y)
-track(0.0, high_pin.center().y, Y_JOIN)
+# RD stands on the axis between the two joins.
+split = pcell("rppd", w="1.2u", l="1.05u", b="0")
+low_pin, high_pin = sorted(place(split, pya.DTrans(pya.DVector(-0.6, Y_LOW + 0.8))), key=lambda b: b.center().y)
+for pin, join in ((low_pin, Y_LOW), (high_pin, Y_UP)):
+    via1(0.0, pin.center().y)
+    track(0.0, pin.center().y, join, "Metal2")
+    up_to_metal4(0.0, join)
 
 # SUBSTRATE
 top_strip = vb_box.top + 2.5  # clears the loss resistors' ends (Sal.e)
@@ -470,7 +494,28 @@ for y in (pair_strip, top_strip):
 for sign in (-1, 1):
     ptap(sign * RING - 0.4, bottom_strip - 0.25, sign * RING + 0.4, top_strip + 0.25)
     box("Metal1", sign * RING - 0.4, bottom_strip - 0.25, sign * RING + 0.4, top_strip + 0.25)
+
+# PINS
 port("vss", "Metal1", 0.0, top_strip)
+port("vb_tail", "Metal1", 1.6, VB_Y)
+for row, pattern in enumerate(ROWS[:2]):  # every gate once
+    for key, slot_index in TRACKS[pattern].items():
+        if key[0] == "q":
+            port(GATE[key[1]], "Metal3", 1.6, track_y(-row * ROW_PITCH, slot_index))
+
+# MATCHING
+# Centroid of every matched group from its side's centre (the middle unit) and of M5 from M6.
+for side in "pn":
+    centre = centroids[(side, "1")][0]
+    for group in "01234":
+        points = centroids[(side, group)]
+        dx = sum(p[0] for p in points) / len(points) - centre[0]
+        dy = sum(p[1] for p in points) / len(points) - centre[1]
+        name = "always on" if group == "0" else f"bit {int(group) - 1}"
+        print(f"tail {side} {name:9} {len(points):2} units  centroid offset dx {dx:+.3f} dy {dy:+.3f} um")
+pair_centres = {d: [x + slot / 2 for x, e in zip(pair_lefts, pattern) if e == d] for d in "AB"}
+offset = sum(pair_centres["A"]) / 4 - sum(pair_centres["B"]) / 4
+print(f"pair M5 against M6 centroid offset dx {offset:+.3f} dy +0.000 um")
 
 layout.write(out)
 

@@ -224,8 +224,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P
-w=8.8e-6
+C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P[9:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -249,8 +249,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N
-w=8.8e-6
+C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N[9:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -324,8 +324,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R2P
-w=1.76e-6
+C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R2P[1:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -349,8 +349,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 4120 260 0 0 {name=R2N
-w=1.76e-6
+C {sg13g2_pr/rppd.sym} 4120 260 0 0 {name=R2N[1:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -374,8 +374,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 1720 260 0 0 {name=R3P
-w=3.52e-6
+C {sg13g2_pr/rppd.sym} 1720 260 0 0 {name=R3P[3:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -399,8 +399,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 3620 260 0 0 {name=R3N
-w=3.52e-6
+C {sg13g2_pr/rppd.sym} 3620 260 0 0 {name=R3N[3:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -424,8 +424,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 2220 260 0 0 {name=R4P
-w=7.04e-6
+C {sg13g2_pr/rppd.sym} 2220 260 0 0 {name=R4P[7:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -449,8 +449,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 3120 260 0 0 {name=R4N
-w=7.04e-6
+C {sg13g2_pr/rppd.sym} 3120 260 0 0 {name=R4N[7:0]
+w=0.88e-6
 l=1.75e-6
 model=rppd
 body=vss
