@@ -13,29 +13,34 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 
-# GROUPS, TOP ROW FIRST
-# This order puts the capacitance centroid of the bank within 0.3 um of the cell centre
-# and the coarse bits within 3.4 um, the best of the 24 row orders.
-GROUPS = [
-    ("0", 15.5, 2, "5.1u", "c0"),  # cap side (um), varactor Nx, gate resistor, control
-    ("2", 31.0, 8, "1.27u", "c2"),
-    ("f", 19.0, 3, "3.4u", "vtune"),
-    ("1", 21.9, 4, "2.55u", "c1"),
+# ARRAY OF UNITS, TOP ROW FIRST
+# A unit is one varactor (Nx 1), its two coupling caps (tank_n above, tank_p below) and its two gate resistors.
+# "D" is a dummy unit with every terminal on vss. Each group is symmetric through the array centre, so its
+# centroid is the centre; the dummies stand at the ends of the rows.
+ARRAY = [
+    "D D 2 1 2 f 1 2 D",
+    "D D 2 0 f 0 2 D D",
+    "D 2 1 f 2 1 2 D D",
 ]
-CONTROL_X = {"c1": -1.5, "c2": 1.5, "c0": -0.5, "vtune": 0.5}
-FIXED = 4.03  # side (um) of each fixed cap, 25 fF; one pair above the bank and one below, so the centroid stays put
+CONTROL = {"0": "c0", "1": "c1", "2": "c2", "f": "vtune", "D": "vss"}
 
-ROW_GAP = 3.0
-DUMMY_ROW = 3.2
-CAP_EDGE = 13.5      # inner edge of every coupling cap, both sides
-STACK = (10.5, 12.5)  # Metal2 to Metal5 stack, |x|
-RES_X = 9.0
-DUMMY_PITCH = 1.5
-TANK_BUS = (46.5, 49.5)
-RING = 52.0
+PITCH = 12.6         # column pitch: the cap's Metal5 plate (11.56) and space
+CAP = 10.96          # unit cap side, 120 um^2
+STACK = (5.05, 6.55)  # gate band and via stack above the top gate bar (|y| from the unit centre)
+RES_X = 4.0          # gate resistors either side of the varactor
+ROW_GAP = 6.0        # between the Metal5 plates of two rows; the substrate separator runs here
+TRACKS = {"vss": -3.6, "c2": -2.4, "c0": -1.2, "vb_var": 0.0, "c1": 1.2, "vtune": 2.4}  # Metal3, y in the row
+SPINES = ["c0", "c1", "c2", "vtune", "vb_var"]  # Metal4, both sides, from the array outwards
+FIXED = 2.835        # side (um) of each fixed cap, 12.5 fF; under the tank buses at the two row boundaries
+BUS = (57.5, 61.5)   # tank buses, |x|
+SPINE_X = 62.8
+SPINE_PITCH = 1.2
+RING = 68.8
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -76,6 +81,22 @@ def via23(x1, y1, x2, y2):
     vias(VIA2, x1, y1, x2, y2, margin=0.06)
 
 
+def via34(x1, y1, x2, y2):
+    rect(METAL3, x1, y1, x2, y2)
+    rect(METAL4, x1, y1, x2, y2)
+    vias(VIA3, x1, y1, x2, y2, margin=0.06)
+
+
+def stack(bottom, x1, y1, x2, y2):
+    """Metal pads from Metal<bottom> to Metal5 with a via array between each pair."""
+    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+    cuts = [VIA1, VIA2, VIA3, VIA4]
+    for index in range(bottom - 1, 5):
+        rect(metals[index], x1, y1, x2, y2)
+        if index < 4:
+            vias(cuts[index], x1, y1, x2, y2)
+
+
 def text(spec, name, x, y):
     top.shapes(layout.layer(spec[0], 25)).insert(pya.DText(name, x, y))
 
@@ -110,134 +131,155 @@ def ptap(x1, y1, x2, y2):
     vias(CONT, x1, y1, x2, y2, size=0.16, space=0.2, margin=0.08)
 
 
-# Rotated so that G1 faces the p side (left), G2 the n side and the well contact the top
-def varactor(nx, y):
-    cell = pcell("SVaricap", {"w": "9.74u", "l": "0.8u", "Nx": nx})
-    gate = pya.Region(cell.begin_shapes_rec(layout.layer(5, 0))).bbox().to_dtype(layout.dbu)
-    rotate = pya.DTrans(pya.DTrans.R270, 0, 0)
-    centre = rotate * gate.center()
-    trans = pya.DTrans(pya.DTrans.R270, pya.DVector(-centre.x, y - centre.y))
-    place(cell, trans)
-    g1, well, g2 = sorted(pins(cell, trans), key=lambda b: b.center().x)
-    return g1, well, g2
+# CELLS
+varactor = pcell("SVaricap", {"w": "9.74u", "l": "0.8u", "Nx": 1})
+well_box = pya.Region(varactor.begin_shapes_rec(layout.layer(31, 0))).bbox().to_dtype(layout.dbu)
+cap = pcell("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"})
+fixed = pcell("cmim", {"w": f"{FIXED}u", "l": f"{FIXED}u"})
+res = pcell("rhigh", {"w": "0.5u", "l": "10.2u", "b": 0})
+res_pins = sorted(pins(res, pya.DTrans()), key=lambda b: b.center().y)
+res_mid = (res_pins[0].center().y + res_pins[1].center().y) / 2
+CAP_Y = STACK[1] + 0.6 + CAP / 2        # unit centre to cap centre; Metal5 plate starts at the stack's top
+HALF = CAP_Y + CAP / 2 + 0.6            # unit centre to the far edge of a cap's Metal5 plate
+ROW_PITCH = 2 * HALF + ROW_GAP
 
 
-# cap against the stack, bottom plate down to Metal2
-def cap_and_stack(cap, side, sign, yc):
-    x_inner = sign * CAP_EDGE
-    x_outer = sign * (CAP_EDGE + side)
-    place(cap, pya.DTrans(pya.DVector(min(x_inner, x_outer), yc - side / 2)))
-    s1, s2 = sign * STACK[0], sign * STACK[1]
-    rect(METAL5, x_inner - sign * 0.6, yc - 1.2, s1, yc + 1.2)
-    for via, metal in ((VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2)):
-        rect(metal, s1, yc - 1.2, s2, yc + 1.2)
-        vias(via, s1, yc - 1.2, s2, yc + 1.2)
-    return s1, s2
+def unit(x0, y0, control, gate_p, gate_n):
+    """One unit centred on (x0, y0); control is the well's net, gate_p and gate_n the gate nets or None (dummy)."""
+    dummy = gate_p is None
+    trans = pya.DTrans(pya.DVector(x0 - well_box.center().x, y0 - well_box.center().y))
+    place(varactor, trans)
+    boxes = sorted(pins(varactor, trans), key=lambda b: b.area())
+    well = boxes[0]
+    bar_p, bar_n = sorted(boxes[1:], key=lambda b: b.center().y)  # the lower bar is G1, wired to tank_p
+
+    # well to its control track
+    pad = pya.DBox(well.left - 0.6, well.bottom + 0.07, well.right, well.top - 0.07)
+    via12(pad.left, pad.bottom, pad.right, pad.top)
+    track = y0 + TRACKS[control]
+    rect(METAL2, pad.left, min(pad.bottom, track - 0.25), pad.left + 0.6, max(pad.top, track + 0.25))
+    via23(pad.left, track - 0.25, pad.left + 0.6, track + 0.25)
+
+    for sign, bar, gate in ((-1, bar_p, gate_p), (1, bar_n, gate_n)):
+        # gate band on Metal2 from the bar to the resistor's gate end, via stack to the cap's bottom plate
+        xr = x0 + sign * RES_X
+        rtrans = pya.DTrans(pya.DVector(xr - 0.25, y0 - res_mid))
+        place(res, rtrans)
+        low, high = sorted(pins(res, rtrans), key=lambda b: b.center().y)
+        near, far = (low, high) if sign < 0 else (high, low)
+        band = (y0 + sign * STACK[0], y0 + sign * (STACK[0] + 0.55))
+        x_near, x_far = (xr - 0.3, x0 + 1.0) if sign < 0 else (x0 - 1.0, xr + 0.3)
+        rect(METAL2, x_near, band[0], x_far, band[1])
+        vias(VIA1, bar.left, bar.bottom, bar.right, bar.top, margin=0.0)
+        vias(VIA1, near.left, near.bottom, near.right, near.top, margin=0.0)
+        rect(METAL2, x0 - 1.0, band[0], x0 + 1.0, y0 + sign * STACK[1])
+        stack(2, x0 - 1.0, y0 + sign * (STACK[0] + 0.6), x0 + 1.0, y0 + sign * STACK[1])
+        rect(METAL5, x0 - 1.0, y0 + sign * (STACK[0] + 0.6), x0 + 1.0, y0 + sign * (STACK[1] + 0.7))
+        place(cap, pya.DTrans(pya.DVector(x0 - CAP / 2, y0 + sign * CAP_Y - CAP / 2)))
+        if gate:
+            text(METAL2, gate, x0, (band[0] + band[1]) / 2)
+
+        # the resistor's other end to vb_var (vss in a dummy)
+        bias = y0 + TRACKS["vss" if dummy else "vb_var"]
+        vias(VIA1, far.left, far.bottom, far.right, far.top, margin=0.0)
+        rect(METAL2, xr - 0.3, far.center().y - sign * 0.2, xr + 0.3, bias)
+        rect(METAL2, xr - 0.3, bias - 0.25, xr + 0.3, bias + 0.25)
+        via23(xr - 0.3, bias - 0.25, xr + 0.3, bias + 0.25)
+
+        if dummy:
+            # gate tied to vss, cap's top plate tied to its bottom plate
+            xs = x0 + (0.5 if sign < 0 else 2.5)
+            vss = y0 + TRACKS["vss"]
+            rect(METAL2, xs - 0.3, vss, xs + 0.3, y0 + sign * (STACK[0] + 0.2))
+            via23(xs - 0.3, vss - 0.25, xs + 0.3, vss + 0.25)
+            tab = (y0 + sign * (STACK[0] + 0.6), y0 + sign * (STACK[1] + 1.2))
+            rect(TOPMETAL1, x0 - 1.0, tab[0], x0 + 1.0, tab[1])
+            rect(TOPVIA1, x0 - 0.21, y0 + sign * (STACK[0] + 1.02), x0 + 0.21, y0 + sign * (STACK[0] + 1.44))
 
 
-# ROWS
-heights = [FIXED + 1.2, DUMMY_ROW] + [side + 1.2 for _, side, _, _, _ in GROUPS] + [DUMMY_ROW, FIXED + 1.2]
-FIRST_GROUP = 2
-edge = (sum(heights) + ROW_GAP * (len(heights) + 1)) / 2
-centres = []
-separators = [edge - ROW_GAP / 2]
-y = edge - ROW_GAP
-for h in heights:
-    centres.append(y - h / 2)
-    y -= h + ROW_GAP
-    separators.append(y + ROW_GAP / 2)
+# UNITS
+rows = [line.split() for line in ARRAY]
+columns = len(rows[0])
+centres = {}  # group: [(x, y)]
+for r, line in enumerate(rows):
+    for c, group in enumerate(line):
+        x0 = (c - (columns - 1) / 2) * PITCH
+        y0 = ((len(rows) - 1) / 2 - r) * ROW_PITCH
+        if group == "D":
+            unit(x0, y0, "vss", None, None)
+        else:
+            index = len(centres.setdefault(group, []))
+            centres[group].append((x0, y0))
+            unit(x0, y0, CONTROL[group], f"g{group}{index}p", f"g{group}{index}n")
+
+top_edge = (len(rows) - 1) / 2 * ROW_PITCH + HALF + ROW_GAP / 2
+boundaries = [((len(rows) - 1) / 2 - r - 0.5) * ROW_PITCH for r in range(-1, len(rows))]
+boundaries[0], boundaries[-1] = top_edge, -top_edge
 
 # SUBSTRATE RING AND ROW SEPARATORS
 for sign in (-1, 1):
-    ptap(sign * RING, separators[-1] - 0.5, sign * (RING + 1), separators[0] + 0.5)
-for ys in separators:
+    ptap(sign * RING, -top_edge - 0.5, sign * (RING + 1), top_edge + 0.5)
+for ys in boundaries:
     ptap(-RING, ys - 0.5, RING, ys + 0.5)
 
-# FIXED CAPS
-# Top plate on the tank bus, bottom plate down the stack to the separator between this row and its dummy row
-fixed = pcell("cmim", {"w": f"{FIXED}u", "l": f"{FIXED}u"})
-for index, inner in ((0, 1), (len(heights) - 1, len(heights) - 1)):
-    yc = centres[index]
-    rail = separators[inner]
+# TRACKS AND SPINES
+# Every row has the same Metal3 tracks, joined by Metal4 spines on both sides outside the tank buses;
+# the vss track ends on the substrate ring.
+row_centres = [((len(rows) - 1) / 2 - r) * ROW_PITCH for r in range(len(rows))]
+for yr in row_centres:
+    for net, dy in TRACKS.items():
+        rect(METAL3, -RING - 0.5, yr + dy - 0.25, RING + 0.5, yr + dy + 0.25)
     for sign in (-1, 1):
-        s1, s2 = cap_and_stack(fixed, FIXED, sign, yc)
-        via12(s1, yc - 1.2, s2, yc + 1.2)
-        rect(METAL1, s1, yc, s2, rail)
-        rect(TOPMETAL1, sign * TANK_BUS[0], yc - 1.2, sign * (CAP_EDGE + FIXED / 2), yc + 1.2)
-
-# DUMMY VARACTORS
-for index in (FIRST_GROUP - 1, FIRST_GROUP + len(GROUPS)):
-    g1, w, g2 = varactor(1, centres[index])
-    rail = separators[index]
-    for pin in (g1, w, g2):
-        rect(METAL1, pin.left, pin.bottom, pin.right, rail)
-
-# BIT ROWS
-vb_var_bottom = separators[-2]
-vb_var_top = None
-for row, (group, side, nx, length, control) in enumerate(GROUPS, start=FIRST_GROUP):
-    yc = centres[row]
-    g1, w, g2 = varactor(nx, yc)
-
-    # control net to the top edge
-    # The well pin is 0.2 um wide, too narrow for Via1, so it is widened upwards first.
-    xc = CONTROL_X[control]
-    rect(METAL1, w.left, w.bottom, w.right, w.top + 0.6)
-    pad_y = (w.top + 0.05, w.top + 0.55)
-    via12(w.center().x - 0.3, pad_y[0], w.center().x + 0.3, pad_y[1])
-    rect(METAL2, min(xc, w.center().x) - 0.3, pad_y[0], max(xc, w.center().x) + 0.3, pad_y[1])
-    via23(xc - 0.3, pad_y[0], xc + 0.3, pad_y[1])
-    rect(METAL3, xc - 0.3, pad_y[0], xc + 0.3, separators[0] + 0.5)
-    label(METAL3, control, xc, separators[0], half=0.25)
-
-    cap = pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
-    res = pcell("rhigh", {"w": "0.5u", "l": length, "b": 0})
-    res_pins = sorted(pins(res, pya.DTrans()), key=lambda b: b.center().y)
-    res_top = res_pins[1].center()
-
-    for sign, bar in ((-1, g1), (1, g2)):
-        # coupling cap
-        s1, s2 = cap_and_stack(cap, side, sign, yc)
-        text(METAL2, f"g{group}{'p' if sign < 0 else 'n'}", (s1 + s2) / 2, yc)
-
-        # gate net band to the varactor gate bar
-        rect(METAL2, s1, yc - 1.0, bar.center().x - sign * 0.2, yc + 1.0)
-        vias(VIA1, bar.left, yc - 1.0, bar.right, yc + 1.0, margin=0.0, space=0.22)
-
-        # gate resistor hanging from the band
-        xr = sign * RES_X
-        trans = pya.DTrans(pya.DVector(xr - res_top.x, yc - res_top.y))
-        place(res, trans)
-        low, high = sorted(pins(res, trans), key=lambda b: b.center().y)
-        vias(VIA1, high.left, high.bottom, high.right, high.top, margin=0.0)
-        via12(xr - 0.3, low.center().y - 0.3, xr + 0.3, low.center().y + 0.3)
-        via23(xr - 0.3, low.center().y - 0.3, xr + 0.3, low.center().y + 0.3)
-
-        # shorted dummies either side, tied down to the separator
-        for offset in (-DUMMY_PITCH, DUMMY_PITCH):
-            trans = pya.DTrans(pya.DVector(xr + offset - res_top.x, yc - res_top.y))
-            place(res, trans)
-            high = max(pins(res, trans), key=lambda b: b.center().y)
-            rect(METAL1, high.left, separators[row + 1] - 0.5, high.right, high.top)
-
-        vb_var_top = low.center().y + 0.3 if vb_var_top is None else max(vb_var_top, low.center().y + 0.3)
-
-        # tank strap
-        cap_mid = sign * (CAP_EDGE + side / 2)
-        rect(TOPMETAL1, sign * TANK_BUS[0], yc - 2.0, cap_mid, yc + 2.0)
-
-# VB_VAR BUSES
+        for index, net in enumerate(SPINES):
+            xs = sign * (SPINE_X + index * SPINE_PITCH)
+            via34(xs - 0.3, yr + TRACKS[net] - 0.25, xs + 0.3, yr + TRACKS[net] + 0.25)
+        xv = sign * (RING + 0.5)
+        via23(xv - 0.3, yr + TRACKS["vss"] - 0.25, xv + 0.3, yr + TRACKS["vss"] + 0.25)
+        via12(xv - 0.3, yr + TRACKS["vss"] - 0.25, xv + 0.3, yr + TRACKS["vss"] + 0.25)
 for sign in (-1, 1):
-    rect(METAL3, sign * (RES_X - 0.5), vb_var_bottom - 0.5, sign * (RES_X + 0.5), vb_var_top)
-rect(METAL3, -RES_X - 0.5, vb_var_bottom - 0.5, RES_X + 0.5, vb_var_bottom + 0.5)
-label(METAL3, "vb_var", 0, vb_var_bottom, half=0.25)
+    for index, net in enumerate(SPINES):
+        xs = sign * (SPINE_X + index * SPINE_PITCH)
+        y_low = row_centres[-1] + TRACKS[net] - 0.25
+        rect(METAL4, xs - 0.3, y_low, xs + 0.3, top_edge)
+        if sign < 0:
+            label(METAL4, net, xs, top_edge - 0.3, half=0.25)
 
-# TANK BUSES
+# TANK BUSES AND STRAPS
+# Topmetal1 buses at the sides; over each row of caps a Topmetal2 strap from its bus, with TopVia2 only on
+# the caps of its own side, so tank_n is tank_p turned half a turn about the centre.
+array_edge = (columns - 1) / 2 * PITCH + CAP / 2
 for sign, tank in ((-1, "tank_p"), (1, "tank_n")):
-    rect(TOPMETAL1, sign * TANK_BUS[0], separators[-1], sign * TANK_BUS[1], separators[0])
-    label(TOPMETAL1, tank, sign * sum(TANK_BUS) / 2, 0, half=1.0)
+    rect(TOPMETAL1, sign * BUS[0], -top_edge, sign * BUS[1], top_edge)
+    label(TOPMETAL1, tank, sign * sum(BUS) / 2, 0, half=1.0)
+    for r, yr in enumerate(row_centres):
+        ys = yr + sign * CAP_Y
+        xs = [(c - (columns - 1) / 2) * PITCH for c, g in enumerate(rows[r]) if g != "D"]
+        far = (max(xs) + CAP / 2) if sign < 0 else (min(xs) - CAP / 2)
+        rect(TOPMETAL2, sign * BUS[1], ys - 1.0, far, ys + 1.0)
+        vias(TOPVIA2, sign * BUS[0], ys - 1.0, sign * BUS[1], ys + 1.0, size=0.9, space=1.06, margin=0.5)
+    for group, places in centres.items():
+        for x0, y0 in places:
+            ys = y0 + sign * CAP_Y
+            vias(TOPVIA2, x0 - CAP / 2 + 0.5, ys - 1.0, x0 + CAP / 2 - 0.5, ys + 1.0, size=0.9, space=1.06, margin=0.5)
+
+# FIXED CAPS
+# One under each bus at each of the two inner row boundaries; bottom plate down to the separator.
+for sign in (-1, 1):
+    xc = sign * sum(BUS) / 2
+    for ys in boundaries[1:-1]:
+        corner = [round((v - FIXED / 2) / 0.005) * 0.005 for v in (xc, ys)]  # on the 5 nm grid
+        place(fixed, pya.DTrans(pya.DVector(*corner)))
+        stack(1, xc - 1.0, ys - 0.5, xc + 1.0, ys + 0.5)
 
 label(METAL1, "vss", -RING - 0.5, 0, half=0.3)
+
+# CENTROIDS
+# The offset of each group's centroid from the array centre, which is the cell's origin.
+for group in ("0", "1", "2", "f"):
+    places = centres[group]
+    cx = sum(x for x, _ in places) / len(places)
+    cy = sum(y for _, y in places) / len(places)
+    print(f"group {group}: {len(places)} units, centroid offset x {cx:+.3f} um, y {cy:+.3f} um")
 
 out = globals().get("out", "qtank_varbank.gds")
 layout.write(out)
