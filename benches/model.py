@@ -125,7 +125,7 @@ iprobe tank_n tank_p dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-ac lin 2 {TONE_HZ} {PAIR_TOP_HZ}
+ac lin 3 {TONE_HZ} {PAIR_TOP_HZ}
 let y_qenh = (i(vqenh_p) - i(vqenh_n))/2/v(tank_p,tank_n)
 wrdata pair_{tails}.txt y_qenh
 .endc
@@ -141,10 +141,11 @@ def pair_conductance(folder):
     """The pair's conductance at the tone and at PAIR_TOP_HZ, in S, from the runs with the tails on and off."""
     values = []
     for tails in ("on", "off"):
-        f, vectors = read_table(folder / f"pair_{tails}.txt", ["y_qenh"], min_rows=2)
-        if not np.allclose(f, (TONE_HZ, PAIR_TOP_HZ)):
-            raise BlockRunError(f"pair_{tails}.txt holds {f}, not the tone and {PAIR_TOP_HZ / 1e9} GHz")
-        values.append(vectors["y_qenh"].real)
+        f, vectors = read_table(folder / f"pair_{tails}.txt", ["y_qenh"], min_rows=3)
+        # ngspice 45 gives one point for "ac lin 2", so the run has a third point between the two
+        if len(f) != 3 or not np.allclose(f[[0, 2]], (TONE_HZ, PAIR_TOP_HZ)):
+            raise BlockRunError(f"pair_{tails}.txt holds {f}, not the tone, a midpoint and {PAIR_TOP_HZ / 1e9} GHz")
+        values.append(vectors["y_qenh"].real[[0, 2]])
     pair = values[0] - values[1]
     return float(pair[0]), float(pair[1])
 

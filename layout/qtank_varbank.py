@@ -30,13 +30,13 @@ ARRAY = [
 CONTROL = {"0": "c0", "1": "c1", "2": "c2", "f": "vtune", "D": "vss"}
 
 PITCH = 12.6         # column pitch: the cap's Metal5 plate (11.56) and space
-CAP = 10.96          # unit cap side, 120 um^2
-STACK = (5.05, 6.55)  # gate band and via stack above the top gate bar (|y| from the unit centre)
+CAP = 10.0           # unit cap side, 100 um^2
+VAR_W = 8.1          # unit varactor width (um); its gate bars lie 0.3 to 0.56 um inside VAR_W / 2
+STACK = (5.05, 6.55)  # gate band and via stack beyond the gate bars, level with the gate resistor's near end (|y| from the unit centre)
 RES_X = 4.0          # gate resistors either side of the varactor
 ROW_GAP = 6.0        # between the Metal5 plates of two rows; the substrate separator runs here
 TRACKS = {"vss": -3.6, "c2": -2.4, "c0": -1.2, "vb_var": 0.0, "c1": 1.2, "vtune": 2.4}  # Metal3, y in the row
 SPINES = ["c0", "c1", "c2", "vtune", "vb_var"]  # Metal4, both sides, from the array outwards
-FIXED = 2.835        # side (um) of each fixed cap, 12.5 fF; under the tank buses at the two row boundaries
 BUS = (57.5, 61.5)   # tank buses, |x|
 SPINE_X = 62.8
 SPINE_PITCH = 1.2
@@ -132,10 +132,9 @@ def ptap(x1, y1, x2, y2):
 
 
 # CELLS
-varactor = pcell("SVaricap", {"w": "9.74u", "l": "0.8u", "Nx": 1})
+varactor = pcell("SVaricap", {"w": f"{VAR_W}u", "l": "0.8u", "Nx": 1})
 well_box = pya.Region(varactor.begin_shapes_rec(layout.layer(31, 0))).bbox().to_dtype(layout.dbu)
 cap = pcell("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"})
-fixed = pcell("cmim", {"w": f"{FIXED}u", "l": f"{FIXED}u"})
 res = pcell("rhigh", {"w": "0.5u", "l": "10.2u", "b": 0})
 res_pins = sorted(pins(res, pya.DTrans()), key=lambda b: b.center().y)
 res_mid = (res_pins[0].center().y + res_pins[1].center().y) / 2
@@ -171,6 +170,7 @@ def unit(x0, y0, control, gate_p, gate_n):
         x_near, x_far = (xr - 0.3, x0 + 1.0) if sign < 0 else (x0 - 1.0, xr + 0.3)
         rect(METAL2, x_near, band[0], x_far, band[1])
         vias(VIA1, bar.left, bar.bottom, bar.right, bar.top, margin=0.0)
+        rect(METAL2, bar.left, min(bar.bottom, band[0]), bar.right, max(bar.top, band[1]))  # bar out to the band
         vias(VIA1, near.left, near.bottom, near.right, near.top, margin=0.0)
         rect(METAL2, x0 - 1.0, band[0], x0 + 1.0, y0 + sign * STACK[1])
         stack(2, x0 - 1.0, y0 + sign * (STACK[0] + 0.6), x0 + 1.0, y0 + sign * STACK[1])
@@ -261,15 +261,6 @@ for sign, tank in ((-1, "tank_p"), (1, "tank_n")):
         for x0, y0 in places:
             ys = y0 + sign * CAP_Y
             vias(TOPVIA2, x0 - CAP / 2 + 0.5, ys - 1.0, x0 + CAP / 2 - 0.5, ys + 1.0, size=0.9, space=1.06, margin=0.5)
-
-# FIXED CAPS
-# One under each bus at each of the two inner row boundaries; bottom plate down to the separator.
-for sign in (-1, 1):
-    xc = sign * sum(BUS) / 2
-    for ys in boundaries[1:-1]:
-        corner = [round((v - FIXED / 2) / 0.005) * 0.005 for v in (xc, ys)]  # on the 5 nm grid
-        place(fixed, pya.DTrans(pya.DVector(*corner)))
-        stack(1, xc - 1.0, ys - 0.5, xc + 1.0, ys + 0.5)
 
 label(METAL1, "vss", -RING - 0.5, 0, half=0.3)
 

@@ -234,7 +234,7 @@ class _Search:
         """The Q and input codes at the tuned point, with the noise figure there.
 
         Of the settings that qualify, keep the gain target and stay under the bandwidth ceiling,
-        the lowest Q code (the widest) wins, and then the lowest input code, because both buy
+        the Q code with the widest bandwidth wins, and then the lowest input code, because both buy
         compression headroom. The first of them in that order whose noise figure is within the
         limit is taken.
         """
@@ -245,7 +245,10 @@ class _Search:
                 candidate = attempt.candidate
                 if attempt.ok and candidate.bw_hz <= BW_CEILING and candidate.gain_db >= GAIN_TARGET:
                     settings.append((code, candidate))
-        for code, candidate in sorted(settings, key=lambda setting: (setting[1].q, setting[0])):
+        widest = {}
+        for _, candidate in settings:
+            widest[candidate.q] = max(widest.get(candidate.q, 0.0), candidate.bw_hz)
+        for code, candidate in sorted(settings, key=lambda setting: (-widest[setting[1].q], setting[0])):
             self.sim.input_code = code
             nf = self.sim.noise_figure(candidate.q, c, vtune, candidate.fc_hz)
             self.log(f"input {code}      q={candidate.q:<2d} noise figure {nf:.3f} dB at {candidate.fc_hz / 1e9:.4f} GHz")

@@ -150,3 +150,33 @@ def test_noise_currents_of_known_shares(tmp_path):
     assert currents["qenh"] == pytest.approx(0.25 * scale, rel=1e-5)
     assert currents["source"] == pytest.approx(0.75 * scale, rel=1e-5)
     assert currents["input"] == 0.0
+
+
+# THE PAIR'S CONDUCTANCE
+
+def pair_table(folder, tails, rows):
+    text = " frequency           y_qenh              y_qenh\n"
+    text += "".join(f" {f:.12e} {g:.12e} {b:.12e}\n" for f, g, b in rows)
+    (folder / f"pair_{tails}.txt").write_text(text)
+
+
+def test_pair_conductance_is_tails_on_less_tails_off(tmp_path):
+    # the cell gives -1.6 mS at the tone and -1.8 mS at the top with its tails on, and its
+    # rising-loss branch alone 0.4 and 0.9 mS; the midpoint row is not read
+    pair_table(tmp_path, "on", [(5.25e9, -1.6e-3, 5e-3), (6.125e9, 9.0, 0.0), (7e9, -1.8e-3, 6e-3)])
+    pair_table(tmp_path, "off", [(5.25e9, 0.4e-3, 5e-3), (6.125e9, -9.0, 0.0), (7e9, 0.9e-3, 6e-3)])
+    at_tone, at_top = bench.pair_conductance(tmp_path)
+    assert at_tone == pytest.approx(-2.0e-3, rel=1e-9, abs=0)
+    assert at_top == pytest.approx(-2.7e-3, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rows", [
+    [(5.25e9, -1.6e-3, 5e-3)],
+    [(5.25e9, -1.6e-3, 5e-3), (7e9, -1.8e-3, 6e-3)],
+    [(5.25e9, -1.6e-3, 5e-3), (6e9, 0.0, 0.0), (6.5e9, -1.8e-3, 6e-3)],
+])
+def test_pair_conductance_refuses_other_frequencies(tmp_path, rows):
+    pair_table(tmp_path, "on", rows)
+    pair_table(tmp_path, "off", rows)
+    with pytest.raises((bench.BlockRunError, WaveformError)):
+        bench.pair_conductance(tmp_path)

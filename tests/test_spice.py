@@ -1,4 +1,5 @@
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -37,10 +38,61 @@ def test_codes_drive_each_bit_at_the_supply(tmp_path, q, c, high):
     assert levels[spice.VTUNE_SOURCE] == "dc=0.500000"
 
 
+@pytest.mark.parametrize("code, high", [(None, None), (0, set()), (1, {"vi0"}), (2, {"vi1"}), (3, {"vi0", "vi1"})])
+def test_input_code_drives_its_bits_only_when_set(tmp_path, code, high):
+    sim = simulator(tmp_path)
+    sim.input_code = code
+    levels = dict(line.split()[1:] for line in sim.codes(10, 5, 0.5))
+    if high is None:
+        assert not set(spice.INPUT_SOURCES) & set(levels)
+    else:
+        for source in spice.INPUT_SOURCES:
+            assert levels[source] == ("dc=1.14" if source in high else "dc=0")
+
+
 def test_fixture_has_the_code_drivers():
     fixture = spice.FIXTURE.read_text()
-    for source in (*spice.Q_SOURCES, *spice.COARSE_SOURCES, spice.VTUNE_SOURCE):
+    for source in (*spice.Q_SOURCES, *spice.COARSE_SOURCES, spice.VTUNE_SOURCE, *spice.INPUT_SOURCES):
         assert f"\n{source} " in fixture
+
+
+def noise_run(printed):
+    def fake_run(deck, folder, name):
+        fake_run.decks.append(deck)
+        if printed is not None:
+            (Path(folder) / "noise_point.txt").write_text(printed)
+        return ""
+    fake_run.decks = []
+    return fake_run
+
+
+def test_noise_figure_of_known_densities(tmp_path, monkeypatch):
+    # output noise 2 nV/rtHz of which each source resistor gives 1 nV/rtHz: half the power is the source's
+    printed = ("onoise_spectrum = 2.000000000000e-09\n"
+               "onoise_rs_p = 1.000000000000e-09\n"
+               "onoise_rs_n = 1.000000000000e-09\n")
+    fake = noise_run(printed)
+    monkeypatch.setattr(spice, "run", fake)
+    sim = simulator(tmp_path)
+    sim.input_code = 1
+    assert sim.noise_figure(10, 5, 0.6, 5.25e9) == pytest.approx(10 * math.log10(2), rel=1e-9, abs=0)
+    deck = fake.decks[0]
+    assert "noise v(tank_p,tank_n) vs lin 1 5.25e+09 5.25e+09 1" in deck
+    assert "rs_p rf_p sp 25 temp=-10.15" in deck and "alter vi0 dc=1.14" in deck
+
+
+@pytest.mark.parametrize("printed", [
+    None,
+    "",
+    "onoise_spectrum = 2e-09\nonoise_rs_p = 1e-09\n",
+    "onoise_spectrum = nan\nonoise_rs_p = 1e-09\nonoise_rs_n = 1e-09\n",
+    "onoise_spectrum = 0\nonoise_rs_p = 1e-09\nonoise_rs_n = 1e-09\n",
+])
+def test_noise_figure_refuses_what_it_cannot_read(tmp_path, monkeypatch, printed):
+    (tmp_path / "noise_point.txt").write_text("onoise_spectrum = 2e-09\nonoise_rs_p = 1e-09\nonoise_rs_n = 1e-09\n")
+    monkeypatch.setattr(spice, "run", noise_run(printed))
+    with pytest.raises((spice.SimulationError, FileNotFoundError)):
+        simulator(tmp_path).noise_figure(10, 5, 0.6, 5.25e9)
 
 
 def test_sweep_writes_one_session_and_reads_every_request(tmp_path, monkeypatch):

@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 INDUCTANCE = 1e-9
 NOMINAL_C = 0.92e-12
 GAIN_AT_60_MHZ = 37.5
+INPUT_GAINS = (0.80, 0.90, 1.0, 1.10)  # transconductance of each input code against code 2
+NOISE_FIGURES = (6.0, 5.8, 5.4, 5.0)  # dB, of each input code
 
 
 class FakeTank:
@@ -22,14 +24,21 @@ class FakeTank:
     vdd = 1.2
 
     def __init__(self, bandwidths, gain_at_60_mhz=GAIN_AT_60_MHZ, c_offset=0.0, varactor=0.06e-12,
-                 loss_per_volt=0.0):
+                 loss_per_volt=0.0, noise_figures=NOISE_FIGURES):
         self.bandwidths = bandwidths  # Hz at NOMINAL_C, one per Q code, negative for net gain
         self.gm = 10 ** (gain_at_60_mhz / 20) * 2 * math.pi * NOMINAL_C * 60e6
         self.c_offset = c_offset
         self.varactor = varactor
         self.loss_per_volt = loss_per_volt  # bandwidth added per volt below vdd / 2
+        self.noise_figures = noise_figures
+        self.input_code = 2
         self.calls = []
+        self.noise_calls = []
         self.batches = 0
+
+    def noise_figure(self, q, c, vtune, freq):
+        self.noise_calls.append((q, c, vtune, self.input_code))
+        return self.noise_figures[self.input_code]
 
     def capacitance(self, c, vtune):
         return 0.80e-12 + self.c_offset + (7 - c) * 0.03e-12 + self.varactor * (1 - vtune / self.vdd)
@@ -49,13 +58,15 @@ class FakeTank:
             omega = 2 * math.pi * f
             y = (self.conductance(request.q, request.vtune)
                  + 1j * (omega * self.capacitance(request.c, request.vtune) - 1 / (omega * INDUCTANCE)))
-            results.append((f, self.gm / y, y if request.admittance else None))
+            gm = self.gm * INPUT_GAINS[self.input_code]
+            results.append((f, gm / y, y if request.admittance else None))
         self.batches += 1
         return results
 
 
-# bandwidth in MHz falls by 8 per Q code: 150, 142, ... 70, 62, 54, 46, 38, 30
-STEADY = [(150 - 8 * q) * 1e6 for q in range(16)]
+# bandwidth in MHz falls by 8 per Q code: 148, 140, ... 68, 60, 52, 44, 36, 28; at input code 2,
+# code 10 (68 MHz) gives 36.41 dB, under the gain target, and input code 3 lifts it to 37.24 dB
+STEADY = [(148 - 8 * q) * 1e6 for q in range(16)]
 
 
 def run_trim(sim):
@@ -129,31 +140,73 @@ def test_normal_trim_ends_on_centre():
     result, lines = run_trim(sim)
     assert abs(result.candidate.fc_hz - 5.25e9) <= 2e6
     assert qualifies(result.candidate) == (True, "ok")
-    assert (result.q, result.c) == (11, 4)
+    assert (result.q, result.c, result.i) == (10, 4, 3)
     assert result.vtune == result.candidate.vtune
     assert 0 < result.vtune < sim.vdd
-    assert len(lines) == len(result.table) == len(sim.calls) // 2
+    assert result.nf_db == NOISE_FIGURES[3]
+    rows = [line for line in lines if " vtune=" in line]
+    assert len(rows) == len(result.table) == len(sim.calls) // 2
 
 
-def test_nearest_60_mhz_wins_among_several():
+def test_widest_under_the_ceiling_wins_among_several():
     sim = FakeTank(STEADY)
     result, _ = run_trim(sim)
     passing = [attempt.q for attempt in result.table if attempt.step == "q" and attempt.ok]
-    assert passing == [10, 11, 12]  # 70, 62 and 54 MHz, 46 MHz fails on gain
-    assert result.q == 11
+    assert passing == [10, 11, 12]  # 68, 60 and 52 MHz; 76 MHz is over the window, 44 MHz under it
+    assert result.q == 10
 
     # reversing the code order must not change the choice
     reversed_sim = FakeTank(STEADY[::-1])
-    assert run_trim(reversed_sim)[0].q == 4
+    assert run_trim(reversed_sim)[0].q == 5
+
+
+def test_a_code_over_the_ceiling_is_not_taken():
+    # code 10 gives 72 MHz, inside the window and over the 70 MHz ceiling
+    bandwidths = list(STEADY)
+    bandwidths[10] = 72e6
+    result, _ = run_trim(FakeTank(bandwidths))
+    assert result.q == 11 and result.candidate.bw_hz <= trimming.BW_CEILING
+
+
+# INPUT CODE
+
+def test_input_code_lifts_the_gain_to_the_target():
+    result, _ = run_trim(FakeTank(STEADY))
+    at_code_2 = next(attempt for attempt in result.table if attempt.step == "input 2" and attempt.q == 10)
+    assert at_code_2.ok and at_code_2.candidate.gain_db < trimming.GAIN_TARGET
+    assert result.i == 3 and result.candidate.gain_db >= trimming.GAIN_TARGET
+
+
+def test_lowest_input_code_that_keeps_the_target_wins():
+    # with 39 dB at 60 MHz, code 10 gives 35.97, 36.99 and 37.91 dB at input codes 0, 1 and 2
+    result, _ = run_trim(FakeTank(STEADY, gain_at_60_mhz=39.0, noise_figures=(5.0,) * 4))
+    assert (result.q, result.i) == (10, 1)
+
+
+def test_noise_limit_passes_to_the_next_setting():
+    # input code 3 is over 5.6 dB, so code 10 has no setting, and code 11 at input code 1 is over too
+    sim = FakeTank(STEADY, noise_figures=(6.0, 5.8, 5.4, 5.7))
+    result, lines = run_trim(sim)
+    assert (result.q, result.i) == (11, 2)
+    assert result.nf_db == 5.4
+    assert sim.noise_calls[:3] == [(10, 4, sim.noise_calls[0][2], 3), (11, 4, sim.noise_calls[0][2], 1),
+                                   (11, 4, sim.noise_calls[0][2], 2)]
+    assert any("noise figure 5.700 dB" in line for line in lines)
+
+
+def test_no_setting_within_the_noise_limit_raises():
+    sim = FakeTank(STEADY, noise_figures=(6.0, 5.9, 5.8, 5.7))
+    with pytest.raises(TrimError, match="at most 5.6 dB of noise figure"):
+        run_trim(sim)
 
 
 def test_negative_conductance_is_never_chosen():
     # codes 12 to 15 have net negative conductance, and code 13 mirrors a perfect 60 MHz tank
-    bandwidths = [(150 - 8 * q) * 1e6 for q in range(12)] + [-50e6, -60e6, -70e6, -80e6]
+    bandwidths = [(148 - 8 * q) * 1e6 for q in range(12)] + [-50e6, -60e6, -70e6, -80e6]
     bandwidths[11] = 51e6
     sim = FakeTank(bandwidths)
     result, _ = run_trim(sim)
-    assert result.q == 11
+    assert result.q == 10
     assert result.candidate.g_centre_s > 0
     negatives = [attempt for attempt in result.table if attempt.step == "q" and attempt.q >= 12]
     assert len(negatives) == 4
@@ -175,7 +228,7 @@ def test_wider_than_sweep_codes_are_results():
     wide = [attempt for attempt in result.table if attempt.step == "q" and attempt.q < 4]
     assert all(attempt.candidate.wider_than_sweep and attempt.candidate.bw_hz == math.inf for attempt in wide)
     assert all(attempt.reason.startswith("wider than the sweep") for attempt in wide)
-    assert result.q == 11
+    assert result.q == 10
 
 
 def test_nothing_qualifies_raises_with_the_table():
@@ -191,7 +244,7 @@ def test_nothing_qualifies_raises_with_the_table():
     assert "no Q code qualifies" in message
     for q in range(16):
         assert f"q={q:<2d} c=4 vtune=0.6000 V" in message
-    assert message.count("outside 35.5 to 39.5 dB") == 16
+    assert message.count(f"outside {trimming.GAIN_WINDOW[0]} to {trimming.GAIN_WINDOW[1]} dB") == 16
 
 
 def test_unbracketed_centre_raises():
@@ -200,13 +253,13 @@ def test_unbracketed_centre_raises():
         run_trim(sim)
 
 
-def test_final_point_failing_repeats_the_q_search():
+def test_codes_are_chosen_again_at_the_tuned_point():
     # the tank loses Q as vtune drops, and the centre needs vtune well below vdd / 2
     sim = FakeTank(STEADY, c_offset=0.015e-12, loss_per_volt=100e6)
     result, lines = run_trim(sim)
     steps = [attempt.step for attempt in result.table]
-    assert "q again" in steps and "vtune again" in steps
-    assert any("choosing the Q code again" in line for line in lines)
+    assert "input 0" in steps and "input 3" in steps and "vtune again" in steps
+    assert any("chosen at the tuned point, tuning again" in line for line in lines)
     assert abs(result.candidate.fc_hz - 5.25e9) <= 2e6
     assert qualifies(result.candidate)[0]
     first_q = next(attempt.q for attempt in result.table if attempt.step == "vtune")
@@ -240,15 +293,16 @@ def test_measure_many_reports_an_unreadable_point_in_place():
 
 def test_write_table(tmp_path):
     path = tmp_path / "spice" / "trim.spice"
-    write_table(path, {0: (8, 4, 0.59), 1: (7, 3, 0.6), 2: (6, 4, 0.61234)}, "first line\nsecond line")
+    write_table(path, {0: (8, 4, 0.59, 2), 1: (7, 3, 0.6, 3), 2: (6, 4, 0.61234, 0)}, "first line\nsecond line")
     assert path.read_text() == (
         "* Generated by qtank/trim.py (make trim). Do not edit.\n"
         "* first line\n"
         "* second line\n"
         ".param trim_q = {corner_index == 1 ? 7 : corner_index == 2 ? 6 : 8}\n"
         ".param trim_c = {corner_index == 1 ? 3 : corner_index == 2 ? 4 : 4}\n"
-        ".param trim_vtune = {corner_index == 1 ? 0.6000 : corner_index == 2 ? 0.6123 : 0.5900}\n")
-    assert read_codes(path) == {0: (8, 4, 0.59), 1: (7, 3, 0.6), 2: (6, 4, 0.6123)}
+        ".param trim_vtune = {corner_index == 1 ? 0.6000 : corner_index == 2 ? 0.6123 : 0.5900}\n"
+        ".param trim_i = {corner_index == 1 ? 3 : corner_index == 2 ? 0 : 2}\n")
+    assert read_codes(path) == {0: (8, 4, 0.59, 2), 1: (7, 3, 0.6, 3), 2: (6, 4, 0.6123, 0)}
 
 
 def test_committed_table_reads():
@@ -257,10 +311,11 @@ def test_committed_table_reads():
 
 
 @pytest.mark.parametrize("results", [
-    {0: (8, 4, 0.6), 1: (8, 4, 0.6)},
-    {0: (16, 4, 0.6), 1: (8, 4, 0.6), 2: (8, 4, 0.6)},
-    {0: (8, 8, 0.6), 1: (8, 4, 0.6), 2: (8, 4, 0.6)},
-    {0: (8, 4, math.nan), 1: (8, 4, 0.6), 2: (8, 4, 0.6)},
+    {0: (8, 4, 0.6, 2), 1: (8, 4, 0.6, 2)},
+    {0: (16, 4, 0.6, 2), 1: (8, 4, 0.6, 2), 2: (8, 4, 0.6, 2)},
+    {0: (8, 8, 0.6, 2), 1: (8, 4, 0.6, 2), 2: (8, 4, 0.6, 2)},
+    {0: (8, 4, math.nan, 2), 1: (8, 4, 0.6, 2), 2: (8, 4, 0.6, 2)},
+    {0: (8, 4, 0.6, 4), 1: (8, 4, 0.6, 2), 2: (8, 4, 0.6, 2)},
 ])
 def test_write_table_rejects_bad_results(tmp_path, results):
     with pytest.raises(ValueError):
@@ -272,6 +327,11 @@ def test_write_table_rejects_bad_results(tmp_path, results):
     ".param trim_q = {corner_index == 1 ? 7 : corner_index == 2 ? 6 : 8}\n",
     ".param trim_q = {corner_index == 1 ? 7 : corner_index == 2 ? 6 : 8}\n"
     ".param trim_c = {corner_index == 1 ? 3 : corner_index == 2 ? 4 : x}\n"
+    ".param trim_vtune = {corner_index == 1 ? 0.6 : corner_index == 2 ? 0.6 : 0.6}\n"
+    ".param trim_i = {corner_index == 1 ? 2 : corner_index == 2 ? 2 : 2}\n",
+    # no input code
+    ".param trim_q = {corner_index == 1 ? 7 : corner_index == 2 ? 6 : 8}\n"
+    ".param trim_c = {corner_index == 1 ? 3 : corner_index == 2 ? 4 : 4}\n"
     ".param trim_vtune = {corner_index == 1 ? 0.6 : corner_index == 2 ? 0.6 : 0.6}\n",
 ])
 def test_read_codes_rejects_other_tables(tmp_path, text):
@@ -283,8 +343,8 @@ def test_read_codes_rejects_other_tables(tmp_path, text):
 
 # WRITING THE TABLE FROM THE BENCH RESULTS
 
-def result_file(folder, index, q=11, c=4, vtune=0.6, **changes):
-    record = {"corner_index": index, "q": q, "c": c, "vtune": vtune, "gain_db": 37.5, "fc_hz": 5.25e9,
+def result_file(folder, index, q=11, c=4, vtune=0.6, i=2, **changes):
+    record = {"corner_index": index, "q": q, "c": c, "vtune": vtune, "i": i, "gain_db": 37.5, "fc_hz": 5.25e9,
               "bw_hz": 60e6, "g_centre_s": 2e-4, "wider_than_sweep": False}
     record.update(changes)
     path = folder / f"corner{index}.json"
@@ -294,30 +354,32 @@ def result_file(folder, index, q=11, c=4, vtune=0.6, **changes):
 
 def test_main_writes_every_corner(tmp_path, capsys):
     out = tmp_path / "trim.spice"
-    paths = [result_file(tmp_path, 0, 11), result_file(tmp_path, 1, 13, 3, 0.55), result_file(tmp_path, 2, 6, 5)]
+    paths = [result_file(tmp_path, 0, 11), result_file(tmp_path, 1, 13, 3, 0.55, 3), result_file(tmp_path, 2, 6, 5)]
     assert trimming.main([*map(str, paths), "--out", str(out)]) == 0
     lines = out.read_text().splitlines()
     assert lines[0] == "* Generated by qtank/trim.py (make trim). Do not edit."
-    assert lines[1].startswith("* Corner tt: q=11 c=4 vtune=0.6000 V")
-    assert lines[-3] == ".param trim_q = {corner_index == 1 ? 13 : corner_index == 2 ? 6 : 11}"
-    assert read_codes(out) == {0: (11, 4, 0.6), 1: (13, 3, 0.55), 2: (6, 5, 0.6)}
+    assert lines[1].startswith("* Corner tt: q=11 c=4 i=2 vtune=0.6000 V")
+    assert lines[-4] == ".param trim_q = {corner_index == 1 ? 13 : corner_index == 2 ? 6 : 11}"
+    assert lines[-1] == ".param trim_i = {corner_index == 1 ? 3 : corner_index == 2 ? 2 : 2}"
+    assert read_codes(out) == {0: (11, 4, 0.6, 2), 1: (13, 3, 0.55, 3), 2: (6, 5, 0.6, 2)}
     assert "written to" in capsys.readouterr().out
 
 
 def test_main_needs_every_corner_unless_kept(tmp_path, capsys):
     out = tmp_path / "trim.spice"
-    write_table(out, {0: (10, 5, 0.6), 1: (10, 5, 0.6), 2: (10, 5, 0.6)}, "before")
+    write_table(out, {0: (10, 5, 0.6, 1), 1: (10, 5, 0.6, 1), 2: (10, 5, 0.6, 1)}, "before")
     typical = result_file(tmp_path, 0, 11)
     assert trimming.main([str(typical), "--out", str(out)]) == 1
     assert "no result for corner slow, fast" in capsys.readouterr().out
-    assert read_codes(out)[0] == (10, 5, 0.6)
+    assert read_codes(out)[0] == (10, 5, 0.6, 1)
 
     assert trimming.main([str(typical), "--out", str(out), "--keep"]) == 0
-    assert read_codes(out) == {0: (11, 4, 0.6), 1: (10, 5, 0.6), 2: (10, 5, 0.6)}
-    assert "Corner slow: q=10 c=5 vtune=0.6000 V kept from the previous table" in out.read_text()
+    assert read_codes(out) == {0: (11, 4, 0.6, 2), 1: (10, 5, 0.6, 1), 2: (10, 5, 0.6, 1)}
+    assert "Corner slow: q=10 c=5 i=1 vtune=0.6000 V kept from the previous table" in out.read_text()
 
 
-@pytest.mark.parametrize("changes", [{"vtune": math.nan}, {"q": 11.5}, {"fc_hz": None}, {"corner_index": 3}])
+@pytest.mark.parametrize("changes", [{"vtune": math.nan}, {"q": 11.5}, {"i": 1.0}, {"i": 4}, {"fc_hz": None},
+                                     {"corner_index": 3}])
 def test_main_rejects_bad_results(tmp_path, changes, capsys):
     out = tmp_path / "trim.spice"
     paths = [result_file(tmp_path, 0), result_file(tmp_path, 1), result_file(tmp_path, 2, **changes)]
@@ -334,7 +396,7 @@ def test_main_rejects_a_garbled_result(tmp_path):
 
 # THE BENCH
 
-COMMITTED = {0: (11, 4, 0.6), 1: (11, 4, 0.6), 2: (11, 4, 0.6)}
+COMMITTED = {0: (10, 4, 0.6, 3), 1: (10, 4, 0.6, 3), 2: (10, 4, 0.6, 3)}
 
 
 def figures(printed):
@@ -346,40 +408,42 @@ def test_bench_prints_codes_and_margins(tmp_path, capsys):
     sim = FakeTank(STEADY)
     assert trimming.bench(sim, 0, COMMITTED, tmp_path) == 0
     printed = figures(capsys.readouterr().out)
-    assert (printed["trim_q"], printed["trim_c"]) == ("11", "4")
-    assert printed["spare_low"] == "11" and printed["spare_high"] == "4" and printed["spare_codes"] == "4"
+    assert (printed["trim_q"], printed["trim_c"], printed["trim_i"]) == ("10", "4", "3")
+    assert printed["trim_nf_db"] == "5.000"
+    assert printed["spare_low"] == "10" and printed["spare_high"] == "5" and printed["spare_codes"] == "5"
     scale = NOMINAL_C / sim.capacitance(4, float(printed["trim_vtune_v"]))
     assert float(printed["step_mhz"]) == pytest.approx(8 * scale, rel=0.03)
     record = json.loads((tmp_path / "trim.json").read_text())
-    assert (record["corner_index"], record["q"], record["c"]) == (0, 11, 4)
+    assert (record["corner_index"], record["q"], record["c"], record["i"]) == (0, 10, 4, 3)
     assert abs(record["fc_hz"] - 5.25e9) <= 2e6
     assert (tmp_path / "trim_table.txt").read_text().startswith("q ")
 
 
 @pytest.mark.parametrize("committed, differing", [
-    ((11, 4, None), 0),
-    ((10, 4, None), 1),
-    ((10, 3, None), 2),
-    ((11, 4, 0.0), 1),
-    ((10, 3, 1.2), 3),
+    ((10, 4, None, 3), 0),
+    ((11, 4, None, 3), 1),
+    ((11, 3, None, 3), 2),
+    ((10, 4, None, 2), 1),
+    ((10, 4, 0.0, 3), 1),
+    ((11, 3, 1.2, 1), 4),
 ])
 def test_bench_counts_codes_differing(tmp_path, capsys, committed, differing):
     trimmed = run_trim(FakeTank(STEADY))[0]
-    q, c, vtune = committed
-    table = {index: (q, c, trimmed.vtune if vtune is None else vtune) for index in range(3)}
+    q, c, vtune, code = committed
+    table = {index: (q, c, trimmed.vtune if vtune is None else vtune, code) for index in range(3)}
     assert trimming.bench(FakeTank(STEADY), 1, table, tmp_path) == 0
     assert figures(capsys.readouterr().out)["codes_differing"] == str(differing)
 
 
 def test_bench_step_counts_a_negative_neighbour_across_zero(tmp_path, capsys):
-    # code 12 has net negative conductance, the mirror of a 20 MHz tank
-    bandwidths = [(150 - 8 * q) * 1e6 for q in range(12)] + [-20e6, -30e6, -40e6, -50e6]
+    # code 11 has net negative conductance, the mirror of a 20 MHz tank
+    bandwidths = [(148 - 8 * q) * 1e6 for q in range(11)] + [-20e6, -30e6, -40e6, -50e6, -60e6]
     sim = FakeTank(bandwidths)
     assert trimming.bench(sim, 0, COMMITTED, tmp_path) == 0
     printed = figures(capsys.readouterr().out)
-    assert printed["trim_q"] == "11"
+    assert printed["trim_q"] == "10"
     scale = NOMINAL_C / sim.capacitance(4, float(printed["trim_vtune_v"]))
-    assert float(printed["step_mhz"]) == pytest.approx((62 + 20) * scale, rel=0.03)
+    assert float(printed["step_mhz"]) == pytest.approx((68 + 20) * scale, rel=0.03)
 
 
 def load_bench_script():

@@ -4,14 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {FIXED} 2660 -420 0 0 0.5 0.5 {}
-T {12.5 fF each, 25 fF a side: the unit
-bank's wiring adds about 25 fF across
-the tank to the former bank's, and this
-keeps 5.15 to 5.35 GHz within the drawn
-tank's tuning range at tt and fast; one
-under each tank bus at each of the two
-inner row boundaries} 2740 -260 0 0 0.2 0.2 {}
 T {VARACTOR BANK OF UNIT CELLS} 60 -560 0 0 0.5 0.5 {}
 T {Every unit is one varactor, its two coupling caps and its two gate resistors, so each bit is
 a whole number of like units. The layout places the units in an array, each group
@@ -34,19 +26,19 @@ N 80 30 80 60 {lab=vb_var}
 N 320 30 320 60 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 80 -200 0 0 {name=CC00P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 320 -200 0 0 {name=CC00N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 200 -100 0 0 {name=V00
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -89,19 +81,19 @@ N 440 30 440 60 {lab=vb_var}
 N 680 30 680 60 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 440 -200 0 0 {name=CC01P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 680 -200 0 0 {name=CC01N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 560 -100 0 0 {name=V01
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -145,19 +137,19 @@ N 80 590 80 620 {lab=vb_var}
 N 320 590 320 620 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 80 360 0 0 {name=CC10P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 320 360 0 0 {name=CC10N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 200 460 0 0 {name=V10
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -200,19 +192,19 @@ N 440 590 440 620 {lab=vb_var}
 N 680 590 680 620 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 440 360 0 0 {name=CC11P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 680 360 0 0 {name=CC11N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 560 460 0 0 {name=V11
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -255,19 +247,19 @@ N 800 590 800 620 {lab=vb_var}
 N 1040 590 1040 620 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 800 360 0 0 {name=CC12P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1040 360 0 0 {name=CC12N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 920 460 0 0 {name=V12
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -310,19 +302,19 @@ N 1160 590 1160 620 {lab=vb_var}
 N 1400 590 1400 620 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 1160 360 0 0 {name=CC13P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1400 360 0 0 {name=CC13N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 1280 460 0 0 {name=V13
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -366,19 +358,19 @@ N 80 1150 80 1180 {lab=vb_var}
 N 320 1150 320 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 80 920 0 0 {name=CC20P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 320 920 0 0 {name=CC20N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 200 1020 0 0 {name=V20
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -421,19 +413,19 @@ N 440 1150 440 1180 {lab=vb_var}
 N 680 1150 680 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 440 920 0 0 {name=CC21P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 680 920 0 0 {name=CC21N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 560 1020 0 0 {name=V21
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -476,19 +468,19 @@ N 800 1150 800 1180 {lab=vb_var}
 N 1040 1150 1040 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 800 920 0 0 {name=CC22P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1040 920 0 0 {name=CC22N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 920 1020 0 0 {name=V22
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -531,19 +523,19 @@ N 1160 1150 1160 1180 {lab=vb_var}
 N 1400 1150 1400 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 1160 920 0 0 {name=CC23P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1400 920 0 0 {name=CC23N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 1280 1020 0 0 {name=V23
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -586,19 +578,19 @@ N 1520 1150 1520 1180 {lab=vb_var}
 N 1760 1150 1760 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 1520 920 0 0 {name=CC24P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1760 920 0 0 {name=CC24N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 1640 1020 0 0 {name=V24
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -641,19 +633,19 @@ N 1880 1150 1880 1180 {lab=vb_var}
 N 2120 1150 2120 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 1880 920 0 0 {name=CC25P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 2120 920 0 0 {name=CC25N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 2000 1020 0 0 {name=V25
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -696,19 +688,19 @@ N 2240 1150 2240 1180 {lab=vb_var}
 N 2480 1150 2480 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 2240 920 0 0 {name=CC26P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 2480 920 0 0 {name=CC26N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 2360 1020 0 0 {name=V26
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -751,19 +743,19 @@ N 2600 1150 2600 1180 {lab=vb_var}
 N 2840 1150 2840 1180 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 2600 920 0 0 {name=CC27P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 2840 920 0 0 {name=CC27N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 2720 1020 0 0 {name=V27
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -807,19 +799,19 @@ N 80 1710 80 1740 {lab=vb_var}
 N 320 1710 320 1740 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 80 1480 0 0 {name=CCF0P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 320 1480 0 0 {name=CCF0N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 200 1580 0 0 {name=VF0
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -862,19 +854,19 @@ N 440 1710 440 1740 {lab=vb_var}
 N 680 1710 680 1740 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 440 1480 0 0 {name=CCF1P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 680 1480 0 0 {name=CCF1N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 560 1580 0 0 {name=VF1
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -917,19 +909,19 @@ N 800 1710 800 1740 {lab=vb_var}
 N 1040 1710 1040 1740 {lab=vb_var}
 C {sg13g2_pr/cap_cmim.sym} 800 1480 0 0 {name=CCF2P
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1040 1480 0 0 {name=CCF2N
 model=cap_cmim
-w=10.96e-6
-l=10.96e-6
+w=10.0e-6
+l=10.0e-6
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_svaricap.sym} 920 1580 0 0 {name=VF2
 model=sg13_hv_svaricap
-w=9.74u
+w=8.1u
 l=0.8u
 Nx=1
 spiceprefix=X
@@ -958,15 +950,19 @@ C {lab_pin.sym} 920 1430 0 0 {name=l133 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 920 1640 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1740 0 0 {name=l135 sig_type=std_logic lab=vb_var}
 C {lab_pin.sym} 1040 1740 0 1 {name=l136 sig_type=std_logic lab=vb_var}
-T {unit cap: 10.96 um square, 120 um2, about 182 fF,
-about five times the unit varactor;
-the same area per varactor finger as before} 780 -225 0 0 0.2 0.2 {}
-T {unit varactor, Nx 1: 37 fF a gate in
-accumulation and 21 fF in depletion at tt;
+T {unit cap: 10 um square, 100 um2, about 152 fF,
+about five times the unit varactor; the bank is
+0.83 of its first drawn size, so that with no fixed
+caps the trimmed centre sits near coarse code 4
+at every corner (tt: 5.03 to 5.49 GHz from code 0
+to 7, doc/design_failures.md)} 780 -225 0 0 0.2 0.2 {}
+T {unit varactor, Nx 1, w 8.1 um: about 31 fF a gate
+in accumulation and 17 fF in depletion at tt;
 bits 2, 4 and 8 units, fine 3 units} 780 -120 0 0 0.2 0.2 {}
 T {unit gate resistor: 33 kohm at tt; gate time
-constant 7.2 ns at tt and 8.6 ns at slow
-(the former bit 0: 7.6 and 9.2 ns)} 780 -15 0 0 0.2 0.2 {}
+constant about 6.0 ns at tt and 7.2 ns at slow,
+scaled with the caps from 7.2 and 8.6 ns at the
+first drawn size (the former bit 0: 7.6 and 9.2 ns)} 780 -15 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=tank_p}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=tank_n}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=c0}
@@ -975,43 +971,3 @@ C {ipin.sym} -400 -140 0 0 {name=p5 lab=c2}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=vtune}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=vb_var}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vss}
-N 2680 -230 2680 -260 {lab=tank_p}
-N 2680 -170 2680 -140 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2680 -200 0 0 {name=CXP1
-model=cap_cmim
-w=2.835e-6
-l=2.835e-6
-spiceprefix=X
-}
-C {lab_pin.sym} 2680 -260 0 0 {name=l137 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 2680 -140 0 0 {name=l138 sig_type=std_logic lab=vss}
-N 2800 -230 2800 -260 {lab=tank_p}
-N 2800 -170 2800 -140 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2800 -200 0 0 {name=CXP2
-model=cap_cmim
-w=2.835e-6
-l=2.835e-6
-spiceprefix=X
-}
-C {lab_pin.sym} 2800 -260 0 0 {name=l139 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 2800 -140 0 0 {name=l140 sig_type=std_logic lab=vss}
-N 3040 -230 3040 -260 {lab=tank_n}
-N 3040 -170 3040 -140 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3040 -200 0 0 {name=CXN1
-model=cap_cmim
-w=2.835e-6
-l=2.835e-6
-spiceprefix=X
-}
-C {lab_pin.sym} 3040 -260 0 1 {name=l141 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 3040 -140 0 1 {name=l142 sig_type=std_logic lab=vss}
-N 3160 -230 3160 -260 {lab=tank_n}
-N 3160 -170 3160 -140 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3160 -200 0 0 {name=CXN2
-model=cap_cmim
-w=2.835e-6
-l=2.835e-6
-spiceprefix=X
-}
-C {lab_pin.sym} 3160 -260 0 1 {name=l143 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 3160 -140 0 1 {name=l144 sig_type=std_logic lab=vss}

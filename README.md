@@ -73,7 +73,7 @@ Four planted faults, each a patch in `tests/faults/` that signoff applies to a c
 | Fault | Slip | Caught by |
 |---|---|---|
 | `input_crossover_track.patch` | a copied track number shorts the cascode nodes in qtank_input's layout | LVS in `signoff/qtank_input.toml` |
-| `bias_replica_width.patch` | XMPI in qtank_bias at 0.32 um instead of 3.2 um | `gain_tt_fast` |
+| `bias_replica_width.patch` | XMPI in qtank_bias at 0.22 um instead of 2.2 um | `gain_tt_fast` |
 | `core_route_load.patch` | the route loads of qtank_core at 100 fF instead of 10 fF, which the model's block runs do not share | `model_agreement` (2.58 dB at tt) |
 | `logic_window_off_by_one.patch` | the locking logic's window one reference cycle long | `logic_bench` (320 failures) |
 

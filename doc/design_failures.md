@@ -82,6 +82,11 @@ The bank's range had about 5 MHz of margin below 5.15 GHz and 330 MHz above 5.35
 
 Fix: four fixed 25 fF cap_cmim in qtank_varbank, a pair in a row above the bank and a pair below it, add 50 fF a side. The extracted tank now ranges 4.98 to 5.51 GHz at tt, 4.93 to 5.48 GHz at fast and 5.01 to 5.50 GHz at slow (stand-in), and 5.13 to 5.67 GHz at slow in signoff/qtank_varbank.toml (same runs as above).
 
+## Tank tuned low once both redrawn cells were extracted
+With the Q cell redrawn from unit tails and the varactor bank redrawn from unit cells (34 unit caps, 17 unit varactors, ten dummy units, Topmetal2 straps over each row of caps), no coarse code reached 5.25 GHz at fast: code 7 at the top of vtune gave 5.2465 GHz, and code 4 at mid-vtune about 4.98 GHz (`signoff sim signoff/qtank.toml trim --corner fast`). A scratch AC deck of the bank alone (not in the project) read 23 to 25 fF a side more than the first drawn bank at every code, most of it wiring: Magic found 52 fF from each tank net to vss against 31 fF before, and 60 fF from the gate nets to vss against 29 fF. The redrawn Q cell had already moved the trims up by about one coarse code (c6, c6 and c7 with the first bank).
+
+Fix: the bank's units at 0.83 of their size (unit cap 10 um square instead of 10.96 um, unit varactor 8.1 um wide instead of 9.74 um) and no fixed caps, chosen with the same scratch deck on the extracted netlist edited to the new sizes: code 0 to 7 then spans 5.03 to 5.49 GHz at tt. Redrawn and extracted, the trim lands on coarse codes 3, 2 and 4 at tt, slow and fast (`make trim`). The bank's own loss falls with its size, so the trimmed Q codes rose to 14, 14 and 11.
+
 ## Re(Y) below zero near 7 GHz once the varactors' capacitance was counted once
 With the double count gone and the fixed caps in, the trimmed tank read -7 uS at tt and -63 uS at slow (stand-in) near 7 GHz, and +24 uS at fast. A scratch deck that measured each block's share of the tank admittance at slow (not in the project) showed why, in differential uS from 5.25 to 7 GHz: the inductors' loss falls from 1501 to 848 (their series R over (wL)^2), the pair's negative conductance grows 16 % (3016 to 3506), because its source nodes, about 60 fF of wiring and the tail drains, bypass the 300 ohm degeneration, while the rising-loss branch only grows from 1351 to 2182, and the varactor bank, input stage and buffer move by +101, +47 and -24.
 
