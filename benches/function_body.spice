@@ -23,10 +23,11 @@ let vb_cas = v(xdut.xcore.vb_cas)
 let vb_tail = v(xdut.xcore.vb_tail)
 let vb_var = v(xdut.xcore.vb_var)
 let vb_buf = v(xdut.xcore.vb_buf)
-let g0p = v(xdut.xcore.xvarbank.g0p)
-let g1p = v(xdut.xcore.xvarbank.g1p)
-let g2p = v(xdut.xcore.xvarbank.g2p)
-let gfp = v(xdut.xcore.xvarbank.gfp)
+* g0p, g1p, g2p and gfp are the first unit of bits 0, 1 and 2 and of the fine group; every unit has the same gate network
+let g0p = v(xdut.xcore.xvarbank.g00p)
+let g1p = v(xdut.xcore.xvarbank.g10p)
+let g2p = v(xdut.xcore.xvarbank.g20p)
+let gfp = v(xdut.xcore.xvarbank.gf0p)
 print vb_in vb_cas vb_tail vb_var vb_buf g0p g1p g2p gfp > bias_op.txt
 
 * AC gain at the same codes
@@ -42,7 +43,7 @@ let z = v(tank_p,tank_n)
 wrdata tank.txt z
 
 * power-up with the tone
-save v(tank_p) v(tank_n) v(xdut.xcore.vb_in) v(xdut.xcore.vb_cas) v(xdut.xcore.vb_tail) v(xdut.xcore.vb_var) v(xdut.xcore.vb_buf) v(xdut.xcore.xvarbank.g0p) v(xdut.xcore.xvarbank.g1p) v(xdut.xcore.xvarbank.g2p) v(xdut.xcore.xvarbank.gfp)
+save v(tank_p) v(tank_n) v(xdut.xcore.vb_in) v(xdut.xcore.vb_cas) v(xdut.xcore.vb_tail) v(xdut.xcore.vb_var) v(xdut.xcore.vb_buf) v(xdut.xcore.xvarbank.g00p) v(xdut.xcore.xvarbank.g10p) v(xdut.xcore.xvarbank.g20p) v(xdut.xcore.xvarbank.gf0p)
 tran 2p 110n 0 2p uic
 let tank = v(tank_p,tank_n)
 wrdata function.txt tank
@@ -51,9 +52,9 @@ let vb_cas = v(xdut.xcore.vb_cas)
 let vb_tail = v(xdut.xcore.vb_tail)
 let vb_var = v(xdut.xcore.vb_var)
 let vb_buf = v(xdut.xcore.vb_buf)
-let g0p = v(xdut.xcore.xvarbank.g0p)
-let g1p = v(xdut.xcore.xvarbank.g1p)
-let g2p = v(xdut.xcore.xvarbank.g2p)
-let gfp = v(xdut.xcore.xvarbank.gfp)
+let g0p = v(xdut.xcore.xvarbank.g00p)
+let g1p = v(xdut.xcore.xvarbank.g10p)
+let g2p = v(xdut.xcore.xvarbank.g20p)
+let gfp = v(xdut.xcore.xvarbank.gf0p)
 wrdata bias.txt vb_in vb_cas vb_tail vb_var vb_buf g0p g1p g2p gfp
 .endc

@@ -10,6 +10,7 @@ rs_n sn rf_n 25
 * TAIL REPLICA
 * An always-on tail device biased at the operating point of XT0P or XT0N, so that the
 * model's own saturation voltage can be read whatever the instance names in the netlist.
+* Its size is XT0P's and XT0N's: 56 um in 20 fingers at l = 0.13 um, the ten always-on units of 5.6 um.
 vrd rd 0 dc 0.3
 vrg rg 0 dc 0.5
 vrs rs 0 dc 0.1

@@ -184,6 +184,61 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - minor
      - Prerequisites in the README, PDK_ROOT defaults to /opt/pdk, make pytest builds the netlists, codes_differing is a row.
      - ``.ci/run`` on a fresh clone with an empty HOME; ``trim_codes_differing``.
+   * - E1
+     - The input 1 dB point was -47.3, -45.5 and -49.2 dBm at tt, slow and fast; the pair cancelled 94 % of the tank's loss, 1.35 mS of it the rising-loss branch.
+     - serious
+     - Unit tails at l = 0.13 um cut the pair's conductance rise to 7 GHz from about 12.5 % to about 6 %, so the rising-loss branch is smaller (about 13 ohm, 14 um); an input-current code chosen by the trim by gain and by the ``.noise`` figure; the widest Q code under a 70 MHz ceiling; more pair current within 10 mW. Every attempt is in doc/compression.md.
+     - ``model`` bench p1db at every corner (row ``p1db``, doc/compression.md); ``make p1db-transistors`` (doc/crossings.md); Re(Y) and kick at every corner (rows ``admittance_tt_fast``, ``standin_admittance``, ``kick_tt_fast``, ``standin_kick``); planted fault ``input_code_gates_high.patch`` caught by ``p1db``. Re(Y) and kick at the crossings were not run.
+   * - E2
+     - The Q DAC was not common-centroid: each bit in its own row, single p and n tail resistors 81 um apart, the p slots at the row ends.
+     - serious
+     - layout/qtank_qenh.py builds each side's DAC from unit tail cells (device, switch, resistor), three rows of eleven columns, each bit's units placed symmetrically about that side's centre with the always-on units, dummies at the row ends; the tail resistors are unit instances in the schematic.
+     - DRC and LVS in ``signoff run signoff/qtank_qenh.toml``; the layout script prints each group's centroid offset (all 0.000 um, doc/floorplan.md).
+   * - E3
+     - The varactor bank was not common-centroid: one varactor size a bit, stacked top to bottom; cmim perimeters not binary; unlike dummies.
+     - serious
+     - layout/qtank_varbank.py builds the bank from 17 unit cells (one varactor, two unit cmim, two gate resistors), each binary group symmetric through the array centre, ten dummy units of the same cell at the row ends. The units are 0.83 of their first drawn size and the fixed caps are gone, so the band centres (doc/design_failures.md).
+     - DRC and LVS in ``signoff run signoff/qtank_varbank.toml``; reach at tt and fast (``reach_tt_fast``) and slow (``standin_reach``); the centroid print (all 0.000 um, doc/floorplan.md).
+   * - E4
+     - s_p and s_n were routed differently: 59.1 against 52.7 fF, 14.2 against 6.8 fF to vss.
+     - moderate
+     - The two sides are mirrored and s_p and s_n run on separate spines.
+     - Extracted net capacitances in doc/floorplan.md (from build/extracted_own/qtank_qenh.spice).
+   * - E13
+     - Crossings: at ff, -20 C, 1.26 V with wcs passives Q code 15 left 117.5 MHz; at ff, 85 C, 1.14 V the trim took code 15 with no spare.
+     - moderate
+     - Not fixed at ff with wcs passives: code 15 leaves 119.7 MHz, because the tail reference follows wcs by only 3.6 %. ff, 85 C, 1.14 V now keeps two spare codes. ss, -20 C, 1.14 V with wcs passives now takes code 15 with no spare.
+     - ``make crossings`` (doc/crossings.md); the two misses are ``crossing_fast_wcs`` and ``crossing_slow_cold`` in signoff/pending.
+   * - E14
+     - The extraction takes 49 fF (bank) and 17.5 fF (Q cell) of Magic's capacitance inside lone varactor PCells off as the model's own; about 3 % of the centre rides on it.
+     - minor
+     - Kept: the kit's model holds that capacitance. One run with it restored is recorded here and in doc/kit_defects.md.
+     - Reach with the capacitance restored (layout/extracted.py edited in a scratch copy to take nothing off, 38.8 fF in the bank and 17.5 fF in the Q cell, then ``signoff sim`` of the ``reach`` bench on the design of commit 0d7cb14): at tt no Q code qualified at any coarse code (code 15 at coarse code 0 gave 102.7 MHz), and at fast the largest gap was 18.2 MHz against the 10 MHz limit. Where the added loss comes from was not separated.
+   * - F1
+     - An input code chosen by gain alone would raise the noise figure at slow past 6 dB.
+     - serious
+     - The trim chooses the input code by gain and by the ``.noise`` figure at the tuned point, at most 5.6 dB.
+     - ``trim`` bench at every corner (``trim_nf_db``); ``noise_figure_tt_fast`` and ``standin_noise_figure``; ``tests/test_trim.py`` (the noise limit passes to the next setting).
+   * - F2
+     - A trim to the code nearest 68 MHz lands anywhere within half a step.
+     - serious
+     - The trim takes the widest Q code whose bandwidth is not above 70 MHz.
+     - ``tests/test_trim.py`` (a code over the ceiling is not taken); ``trim`` bench; the mismatch run's spread (README).
+   * - F3
+     - With a 36 dB floor a mismatch sample 2 sigma wide reads about 34.6 dB without a retrim.
+     - serious
+     - Mismatch is left to a per-die trim; the mismatch run's samples below 35 dB or above 80 MHz without a retrim are counted in the README, and every sample is stable.
+     - The 20 fixed-seed samples of the ``ac`` bench at tt (README) and ``admittance_mismatch``.
+   * - F4
+     - Lever 1 had no realisation; levers 2 and 3 alone give only about 2.2 to 2.9 dB at fast.
+     - serious
+     - The source-node split was measured first (doc/compression.md); short unit tails carry it. The tails' headroom at slow is not met (16.4 mV against 50 mV); three attempts on the unit resistor are in doc/design_failures.md.
+     - ``model`` bench prints ``pair_g_5250_us``, ``pair_g_7000_us`` and ``pair_rise_pct`` at every corner; ``tail_headroom`` and ``standin_tail_headroom``. The tails at the 1 dB swing at slow were not checked by a bench of their own.
+   * - F5
+     - A redraw interleaving p and n tail units about one centre would put s_p and s_n side by side again.
+     - serious
+     - Each side is common-centroid about its own centre, the sides mirrored, s_p and s_n on separate spines.
+     - Extracted s_p and s_n capacitances in doc/floorplan.md; admittance extracted at tt and fast and through the stand-in at slow.
    * - K1
      - The kit's svaricap well diode (dsubw, vj = 0.1 V, no tlevc) gives NaN from 52.5 C with a positively biased well.
      - serious

@@ -392,11 +392,15 @@ m=1
 }
 C {lab_pin.sym} 540 -260 0 0 {name=l40 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 540 -200 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {bleeds Vgs/R off iref, so the tails
-rise at ff and hot, where the pair is weaker} 580 -250 0 0 0.2 0.2 {}
+T {bleeds Vgs/R off iref; the reference diode's current barely
+moves with corner (75.3 to 75.5 uA in the review of the drawn
+core), so the tails follow corners only through the
+rsil-to-rppd ratio of the degeneration} 580 -250 0 0 0.2 0.2 {}
 T {INPUT CURRENT CODE} 1600 400 0 0 0.3 0.3 {}
 T {0.16 of the replica current a step, so the
-trim holds the gain near 36.5 dB at each corner} 1600 440 0 0 0.2 0.2 {}
+trim holds the gain near 36.5 dB at each corner;
+tt trims to code 1: 0.86 mA a side in the input
+pair, 8.04 mA from the supply in all (9.65 mW)} 1600 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 560 0 0 {name=MPI0
 l=0.5u
 w=0.5u

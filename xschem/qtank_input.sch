@@ -9,8 +9,9 @@ T {INPUT PAIR P SIDE} 40 -320 0 0 0.3 0.3 {}
 T {INPUT PAIR N SIDE} 740 -320 0 0 0.3 0.3 {}
 T {cascode, small drain cap
 on the tank} 440 -130 0 0 0.2 0.2 {}
-T {0.88 mA gives gm near 11.5 mS
-at gm/Id 13} 440 0 0 0 0.2 0.2 {}
+T {0.86 mA at tt with the trimmed input
+code 1 (the code scales it 0.69 to 1.16
+of code 2); sized for gm/Id near 13} 440 0 0 0 0.2 0.2 {}
 T {24 kohm, large against the
 input resistance at the match} 90 -210 0 1 0.2 0.2 {}
 T {tops up Cgs so that the 3 nH

@@ -5,50 +5,58 @@ V {}
 S {}
 E {}
 T {CROSS-COUPLED PAIR} 2400 -740 0 0 0.4 0.4 {}
-T {gm near 20 mS at 2.2 mA, wide
-enough to keep the tails out of triode} 2340 -625 0 0 0.2 0.2 {}
+T {2.62 mA a side at tt with the trimmed
+Q code 14; wide enough to keep the tails
+out of triode at 1.14 V} 2340 -625 0 0 0.2 0.2 {}
 T {matched to M5} 2750 -615 0 0 0.2 0.2 {}
-T {250 ohm between split sources: less
-would let one DAC step move the bandwidth
-more than 15 MHz, more lets Re(Y) fall
-below zero near 7 GHz at slow} 2490 -410 0 0 0.2 0.2 {}
+T {about 290 ohm between split sources:
+less would let one DAC step move the
+bandwidth more than 15 MHz (9.6 to 11.7 MHz
+now), more lets Re(Y) fall near 7 GHz} 2490 -410 0 0 0.2 0.2 {}
 T {RISING-LOSS BRANCH} 3200 -740 0 0 0.4 0.4 {}
-T {22 ohm each, rppd so the branch
-loss holds from -20 to 85 C; sized with
-the degeneration for Re(Y) > 0 to 7 GHz} 3420 -570 0 0 0.2 0.2 {}
+T {about 13 ohm each (14 um wide), rppd so
+the branch loss holds from -20 to 85 C;
+smaller than the first cell's 22 ohm branch
+because the short unit tails cut the pair's
+rise to about 6 % (doc/compression.md)} 3420 -570 0 0 0.2 0.2 {}
 T {svaricap held in accumulation (well at vss),
 its C moves 4 % against the cmim's 10 %} 3420 -450 0 0 0.2 0.2 {}
 T {TAILS P SIDE} 100 -250 0 0 0.5 0.5 {}
-T {ALWAYS ON, 0.93 MA} 120 -150 0 0 0.3 0.3 {}
-T {BIT 0, 75 UA} 620 -150 0 0 0.3 0.3 {}
-T {BIT 1, 151 UA} 1120 -150 0 0 0.3 0.3 {}
-T {BIT 2, 302 UA} 1620 -150 0 0 0.3 0.3 {}
-T {BIT 3, 603 UA} 2120 -150 0 0 0.3 0.3 {}
-T {12.3 times the reference diode a side,
-under half the trimmed current,
-L 0.5u for output resistance} 380 -20 0 0 0.2 0.2 {}
+T {ALWAYS ON, 10 UNITS, 1.09 MA AT TT} 120 -150 0 0 0.3 0.3 {}
+T {BIT 0, 1 UNIT, 109 UA AT TT} 620 -150 0 0 0.3 0.3 {}
+T {BIT 1, 2 UNITS, 218 UA} 1120 -150 0 0 0.3 0.3 {}
+T {BIT 2, 4 UNITS, 436 UA} 1620 -150 0 0 0.3 0.3 {}
+T {BIT 3, 8 UNITS, 872 UA} 2120 -150 0 0 0.3 0.3 {}
+T {unit tail 5.6 um, l 0.13 um: a short tail
+puts little capacitance on the source node,
+so the pair's conductance rises only about
+6 % to 7 GHz; always on 0.42 of the trimmed
+2.62 mA at tt, under half} 380 -20 0 0 0.2 0.2 {}
 T {always on, same stack
 as the DAC bits} 380 120 0 0 0.2 0.2 {}
-T {75 mV drop, as the reference diode} 380 230 0 0 0.2 0.2 {}
-T {6 fingers: one step moves the
-bandwidth at most 12.5 MHz} 880 -20 0 0 0.2 0.2 {}
+T {unit degeneration resistor, one per unit:
+rppd 0.88 by 1.75 um, 64 mV at tt; it also
+degenerates the tail's noise (halving it
+raised the noise figure at slow, doc/compression.md)} 380 230 0 0 0.2 0.2 {}
+T {one unit: one step moves the
+bandwidth 9.6 to 11.7 MHz} 880 -20 0 0 0.2 0.2 {}
 T {bit switch} 880 120 0 0 0.2 0.2 {}
-T {same current density} 880 230 0 0 0.2 0.2 {}
+T {unit resistor} 880 230 0 0 0.2 0.2 {}
 T {two LSB} 1380 -20 0 0 0.2 0.2 {}
 T {bit switch} 1380 120 0 0 0.2 0.2 {}
-T {75 mV drop} 1380 230 0 0 0.2 0.2 {}
+T {unit resistors, one per unit} 1380 230 0 0 0.2 0.2 {}
 T {four LSB} 1880 -20 0 0 0.2 0.2 {}
 T {bit switch} 1880 120 0 0 0.2 0.2 {}
-T {75 mV drop} 1880 230 0 0 0.2 0.2 {}
+T {unit resistors, one per unit} 1880 230 0 0 0.2 0.2 {}
 T {eight LSB} 2380 -20 0 0 0.2 0.2 {}
 T {bit switch} 2380 120 0 0 0.2 0.2 {}
-T {75 mV drop} 2380 230 0 0 0.2 0.2 {}
+T {unit resistors, one per unit} 2380 230 0 0 0.2 0.2 {}
 T {TAILS N SIDE} 3000 -250 0 0 0.5 0.5 {}
-T {BIT 3, 603 UA} 3020 -150 0 0 0.3 0.3 {}
-T {BIT 2, 302 UA} 3520 -150 0 0 0.3 0.3 {}
-T {BIT 1, 151 UA} 4020 -150 0 0 0.3 0.3 {}
-T {BIT 0, 75 UA} 4520 -150 0 0 0.3 0.3 {}
-T {ALWAYS ON, 0.93 MA} 5020 -150 0 0 0.3 0.3 {}
+T {BIT 3, 8 UNITS, 872 UA} 3020 -150 0 0 0.3 0.3 {}
+T {BIT 2, 4 UNITS, 436 UA} 3520 -150 0 0 0.3 0.3 {}
+T {BIT 1, 2 UNITS, 218 UA} 4020 -150 0 0 0.3 0.3 {}
+T {BIT 0, 1 UNIT, 109 UA AT TT} 4520 -150 0 0 0.3 0.3 {}
+T {ALWAYS ON, 10 UNITS, 1.09 MA AT TT} 5020 -150 0 0 0.3 0.3 {}
 T {as T4P} 3280 -20 0 0 0.2 0.2 {}
 T {as S4P} 3280 120 0 0 0.2 0.2 {}
 T {as R4P} 3280 230 0 0 0.2 0.2 {}

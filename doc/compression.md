@@ -1,38 +1,64 @@
 # Compression
 
-The model (`qtank/model.py`, run by the `model` bench) takes every block's admittance across the tank from an AC block run at the trimmed codes, and its change with swing from transient block runs in which the tank is held by a 5.25 GHz tone of 5 to 500 mV peak (differential). The swing at each input power follows from A |Y(A)| = |Gm| EMF, and the 1 dB point is where the tone gain has fallen by 1 dB. The tones on transistors are the function testbench from power-up with larger sources (`make p1db-transistors`, slow through the stand-in).
+The model (`qtank/model.py`, run by the `model` bench) takes every block's admittance across the tank from an AC block run at the trimmed codes, and its change with swing from transient block runs in which the tank is held by a 5.25 GHz tone of 5 to 800 mV peak (differential). The swing at each input power follows from A |Y(A)| = |Gm| EMF, and the 1 dB point is where the tone gain has fallen by 1 dB. The tones on transistors are the function testbench from power-up with larger sources (`make p1db-transistors`, slow through the stand-in).
 
-## Model against transistors
+The plan's law for the 1 dB point is P1dB ~ (G_net / G_m)^3 (I / G_in)^2: the pair must cancel the tank's loss G_L with a negative conductance G_m, the trim holds the net conductance G_net, and the pair's loss of conductance with swing scales with its current I. The levers below act on each term.
 
-Gain at 5.25 GHz in dB, from `signoff sim signoff/qtank.toml model --corner C` and `make p1db-transistors`, at the committed codes:
+## Where the pair's conductance rise comes from
 
-| Corner | -60 dBm | -51 dBm | -48 dBm | -45 dBm | -42 dBm | 1 dB point, transistors | 1 dB point, model |
-|---|---|---|---|---|---|---|---|
-| tt | 37.91 | 37.47 | 37.05 | 36.39 | 35.45 | -47.4 dBm | -47.3 dBm |
-| slow (stand-in) | 37.05 | 36.76 | 36.47 | 35.98 | 35.21 | -45.5 dBm | -45.5 dBm |
-| fast | 38.73 | 38.10 | 37.55 | 36.73 | 35.64 | -49.0 dBm | -49.2 dBm |
+Before any change, scratch block decks of qtank_qenh alone (not in the project) drove the tank nodes of the first drawn Q cell, extracted, at its trimmed codes and measured its differential conductance at 5.25 and 7 GHz, first with the real tails and then with the tails replaced by ideal current sources of the same DC current. Rise of the pair's negative conductance from 5.25 to 7 GHz:
 
-The transistor 1 dB points are interpolated between the tones. The model's compression at -45 dBm is 1.52, 1.09 and 2.01 dB against 1.52, 1.08 and 2.00 dB on transistors. Its small-signal centre gain is 0.12, 0.12 and 0.13 dB below the AC bench's (row `model_agreement`).
+| Case | tt | slow | fast |
+|---|---|---|---|
+| First drawn cell, extracted, real tails | +12.5 % | +13.2 % | +11.6 % |
+| Same wiring, ideal tails | +1.8 % | +2.1 % | +1.5 % |
+| Ideal tails, no wiring on the source nodes | +0.7 % | +0.9 % | +0.5 % |
 
-## Where the compression comes from
+So nearly all of the rise came from the tail devices' capacitance on the source nodes, which bypasses the degeneration resistor at high frequency; the wiring gave about 1 %. With ideal tails and a capacitor added on each source node at tt, the rise was +4.7 % at 50 fF, +7.9 % at 100 fF, +10.8 % at 150 fF, +13.3 % at 200 fF and +16.2 % at 300 fF, so the first cell's long tails (l = 0.5 um) acted as about 180 fF on each source node. On the schematic without wiring the rise at tt was +9.7 % with tails of l = 0.5 um, +4.6 % at 0.25 um and +1.9 % at 0.13 um.
 
-At 200 mV of swing the Q-enhancement cell's conductance rises by 20.5 uS at tt, while the varactor bank, the buffer and the input stage add 0.4, 1.4 and 0.2 uS. The tank's net conductance is only 173 uS, so a change of 0.6 % in the pair's 3.5 mS of negative conductance (21 uS) moves the gain by 1 dB. The pair's differential current is a growing fraction of its tail current as the swing rises, so its transconductance falls. At fast the pair's overdrive is lowest and the change is largest (190 uS at 500 mV against 144 uS at tt).
+The redrawn cell uses unit tails of l = 0.13 um (each unit a 5.6 um device, a 5.6 um switch and its own rppd resistor), with s_p and s_n on separate spines. Its model block run (`signoff run signoff/qtank.toml`, `model` bench, drawn blocks extracted) prints the pair's conductance:
 
-For a fixed net conductance the pair's loss of conductance scales with (G/I)^2, so the 1 dB point rises by 20 log of the pair current ratio. Meeting -45 dBm at fast needs about 4 dB more, near 60 % more pair current with a degeneration raised to keep the same negative conductance. That is over the 10 mW supply limit (8.26 mW now) and it would push the DAC window and the admittance near 7 GHz (doc/design_failures.md) again.
+| Corner | Pair at 5.25 GHz | Pair at 7 GHz | Rise |
+|---|---|---|---|
+| tt | -2566 uS | -2719 uS | 5.96 % |
+| slow (corrected varactor) | -2533 uS | -2703 uS | 6.69 % |
+| fast | -2591 uS | -2733 uS | 5.51 % |
+
+The rise is near the plan's 5 % and not below it; the rest is the source nodes' wiring (about 6.6 fF each to vss in the drawn cell, 0.65 fF between them) and the switches' drains. With the smaller rise the rising-loss branch's resistors are 14 um wide instead of 9 um (about 13 ohm instead of 22 ohm), and Re(Y) from 4 to 7 GHz stays positive at every corner.
+
+## The 1 dB point now
+
+From `signoff run signoff/qtank.toml` (drawn blocks extracted, committed trim codes):
+
+| Corner | Trim (Q, coarse, input, vtune) | Gain | Bandwidth | Compression at -45 dBm | 1 dB point, model |
+|---|---|---|---|---|---|
+| tt | 14, 3, 1, 0.8625 V | 37.04 dB | 60.9 MHz | 0.55 dB | -42.0 dBm |
+| slow (corrected varactor) | 14, 2, 3, 0.9619 V | 38.25 dB | 59.7 MHz | 0.03 dB | -39.1 dBm |
+| fast | 11, 4, 0, 0.7875 V | 36.55 dB | 61.1 MHz | 0.69 dB | -43.1 dBm |
+
+Gain and bandwidth are the AC bench's at tt and fast and the model's small-signal run at slow. The row p1db (at least -45 dBm) is met at every corner, with 1.9 dB to spare at fast. The tones on transistors are in `doc/crossings.md`.
 
 ## Attempts
 
-| Attempt | tt | slow | fast | Cost |
-|---|---|---|---|---|
-| The design as signed off, trim to 60 MHz | -47.3 dBm | -45.5 dBm | -49.2 dBm | |
-| Trim to 70 MHz of bandwidth instead of 60 | -45.5 dBm | -43.6 dBm | -47.2 dBm | gain 36.70, 35.60 and 37.41 dB, 0.1 dB from the trim's own window at slow |
-| Always-on tail 1.5 times wider (111 fingers a side), 326 ohm between the split sources | | | -48.3 dBm | the trim takes Q code 8, so the pair carries only 4 % more current than now |
-| Always-on tail twice as wide (148 fingers a side), 400 ohm between the split sources | | | no trim | at Q code 0 the tank is already 45.4 MHz wide at 41.3 dB |
+| Attempt | Change | Run | tt | slow | fast | What stopped it, or its cost |
+|---|---|---|---|---|---|---|
+| 0 | The first drawn design, trim to 60 MHz | `signoff run signoff/qtank.toml` at commit f261ee9 | -47.3 dBm | -45.5 dBm | -49.2 dBm | the pair cancels 94 % of the tank's loss |
+| earlier | trim to 70 MHz; always-on tail 1.5 and 2 times wider with more degeneration | recorded below | | | | |
+| 1 | Unit tails at l = 0.13 um (9 always on, 6 um units), smaller rising-loss branch, trim to the widest code under 70 MHz | scratch configuration with the Q cell's schematic and 25 fF estimated on each source node, `model` bench | -42.67 dBm | -38.91 dBm | -44.83 dBm | fast below the -44 dBm aim; superseded by attempt 2, its noise figure was not recorded |
+| 2 | 10 always-on units of 5.6 um, bits of 1, 2, 4 and 8 units, 290 ohm between the split sources | same scratch configuration | -42.97 dBm | -38.34 dBm | -44.12 dBm | noise figure 5.13, 5.72 and 4.08 dB: slow over 5.6 dB |
+| 3 | Attempt 2 with the input-current code in qtank_bias, chosen by the trim by gain and by the `.noise` figure | same scratch configuration, `trim` bench | | | | trims q13 c5 i1 (36.98 dB, 5.46 dB NF), q13 c5 i2 (37.52 dB, 5.59 dB), q10 c5 i1 (37.20 dB, 4.29 dB); the model was not run on it |
+| 4 | Attempt 3 with the redrawn Q cell and the redrawn varactor bank, both extracted | `signoff sim signoff/qtank.toml trim --corner fast` | | | no trim | no coarse code reached 5.25 GHz (doc/design_failures.md) |
+| 5 | Attempt 4 with the bank's units at 0.83 of their size and no fixed caps | `make trim`, then `signoff run signoff/qtank.toml` | -42.0 dBm | -39.1 dBm | -43.1 dBm | met |
 
-The second attempt was trimmed at each corner with the `trim` bench and run with the `model` bench. The third and fourth were tried at fast alone, the worst corner, on the schematic of qtank_qenh and its extracted netlist edited to the new sizes (the wiring of the drawn cell kept), with `signoff sim signoff/qtank.toml trim --corner fast` and then the `model` bench. All three were reverted. More degeneration takes away negative conductance more slowly than the extra tail current adds it, because the extra tail fingers also add source capacitance, so the pair cannot be moved to a higher current at the same conductance within this cell. The row `p1db` stays open in `signoff/pending`. The best figures came from the trim to 70 MHz (-45.5, -43.6 and -47.2 dBm), which was not kept because of its gain at slow, and the design as signed off gives -47.3, -45.5 and -49.2 dBm.
+Attempt 0's earlier levers, kept from the first revision: a 70 MHz trim target gave -45.5, -43.6 and -47.2 dBm with 35.6 dB of gain at slow; an always-on tail 1.5 times wider with 326 ohm gave -48.3 dBm at fast at Q code 8; twice as wide with 400 ohm could not be trimmed at fast.
 
-## What would reach it
+What moved the 1 dB point, lever by lever:
 
-The three attempts move the pair current and the bandwidth within the present tank. A larger tank inductor is the lever they leave out. The pair must cancel the tank's loss G_L, and the trim holds the net conductance at 2 pi B C for a bandwidth B and a tank capacitance C. The swing at the 1 dB point scales as (I / G_L) (2 pi B C / G_L)^(1/2), where I is the pair current. With the gain held, the input stage's transconductance scales with 2 pi B C, so the source EMF at the 1 dB point scales the same way as the swing. For the same centre, C goes as 1/L, and the loss of inductors and capacitors of fixed Q as 1/L, so the EMF at the 1 dB point scales as I L B^(1/2).
+- Less loss for the pair to cancel: the short unit tails cut the pair's rise from about 12.5 % to about 6 %, so the rising-loss branch could shrink; the smaller varactor bank (attempt 5) also carries less loss.
+- Gain nearer 36.5 dB: the input code lowers the input pair's current where the noise figure allows (tt and fast: input codes 1 and 0, gains 37.04 and 36.55 dB). At slow the noise figure needs code 3 (5.21 dB; code 2 gives 5.63 dB), so slow keeps 38.25 dB of gain, and it still has the widest margin because its pair compresses least.
+- The bandwidth ceiling: the trim takes the widest Q code whose bandwidth is not above 70 MHz. With a DAC step of 9.6 to 11.7 MHz the trimmed bandwidth lands anywhere from about 59 to 70 MHz; at this build it landed near 60 MHz at every corner, so this lever gave nothing here and a future trim may gain up to 1.5 dB from it.
+- More pair current within 10 mW: the trimmed pair carries 2.62 mA a side at tt (24 units of 109 uA), and the supply takes 8.04 mA (9.65 mW) at tt (scratch operating-point deck on signoff's tt cells, not in the project; the `power` bench holds the row).
 
-At fast the row needs 4.2 dB more. A 1.65 nH tank at the present pair current and bandwidth would give 4.35 dB, and so would 1.35 nH with 13 % more pair current and a 72 MHz trim (against 61.5 MHz at fast now). Either is a new tank. It needs 26 to 39 % less capacitance across the tank, so the varactor bank, the fixed caps and possibly the pair must be redrawn and re-extracted, and the input stage must run with less transconductance, which costs noise figure (5.60 dB at slow against the 6 dB limit). We have not simulated such a tank, and we have not checked that the blocks' own capacitance fits within it. It would be a revision of the architecture and gets the same review before it is built.
+## Planted fault
+
+`tests/faults/input_code_gates_high.patch` ties the gates of the input-code switches to vdd, so every corner runs at input code 3. The model's 1 dB point at fast falls from -43.1 to -45.76 dBm and the p1db row fails there (`signoff run signoff/qtank.toml`, faults); at tt it falls to -43.9 dBm (`signoff sim` of the `model` bench on the patched copy).

@@ -99,6 +99,47 @@ The model puts the input 1 dB point at -47.3, -45.5 and -49.2 dBm at tt, slow an
 
 Attempt: the trim's bandwidth target at 70 MHz instead of 60 raised the 1 dB point by about 1.9 dB at every corner, but left 35.6 dB of gain at slow, 0.1 dB above the trim's own window, and still missed at tt and fast. It was reverted. Two more attempts at fast widened the always-on tail (1.5 and 2 times) with more degeneration (326 and 400 ohm). The first trimmed at Q code 8 with only 4 % more pair current and reached -48.3 dBm. The second could not be trimmed, because at Q code 0 the tank was already 45.4 MHz wide. Not fixed: the extra tail fingers bring source capacitance that adds negative conductance faster than the degeneration removes it, and the 10 mW supply limit leaves little room for more current (doc/compression.md).
 
+## Input-code switches starved at slow
+The first input-current code in qtank_bias switched its PMOS legs with NMOS switches 1 um wide. At slow, with vb_in at their sources, they could not carry the legs' current, so codes 1 to 3 added less current than the code-2 design point and the trim at slow could not reach its gain target with the noise figure under 5.6 dB (scratch configuration with the Q cell's schematic, `trim` bench at slow).
+
+Fix: XSI0 and XSI1 are 4 um wide in two fingers; the codes now give 0.69, 0.84, 1.00 and 1.16 of the code-2 replica current.
+
+## Input current raised by the shorter tail reference
+Moving the tail reference MR to l = 0.13 um, to match the short unit tails, lowered V(iref), which the input replica's Widlar leg shares, so the input pair's current rose with it and the gain moved out of the trim's window at fast (same scratch configuration).
+
+Fix: the Widlar leg's MW is l = 0.13 um and 2.6 um wide, which puts vb_in back where it was.
+
+## Bandwidth left narrow by choosing the input code after the Q code
+The first trim with an input code chose the Q code at the middle input code and then the input code at that Q code. Where the middle code already met the gain, the trim kept a narrow Q code and a high input current, the opposite of what the 1 dB point needs.
+
+Fix: the trim measures every Q code at every input code at the tuned point and takes, among the settings within the bandwidth ceiling and the 36.5 dB target, the widest Q code and then the lowest input code whose `.noise` figure is at most 5.6 dB (`qtank/trim.py`, `choose_setting`; tests in `tests/test_trim.py`).
+
+## Trimmed bandwidth set by where the DAC step falls
+With a 70 MHz ceiling and a DAC step of 9.6 to 11.7 MHz, the widest code under the ceiling lands anywhere from about 59 to 70 MHz. At this build all three corners landed near 60 MHz (`make trim`), so the ceiling gave no compression headroom. Not fixed: the 1 dB point is met without it; a finer LSB would cost DAC range, which the crossings already lack (doc/crossings.md).
+
+## The pair's conductance run gave one frequency
+The model's run of the Q cell with its tails on and off asked ngspice 45 for `ac lin 2` between 5.25 and 7 GHz, which returns one point, so the model bench failed at every corner (`signoff sim ... model`).
+
+Fix: `ac lin 3`, of which the first and last points are read, and the reader refuses any other frequencies (`tests/test_model.py`).
+
+## Varactor gate probes named after the first bank
+The kick, power and function decks read the varactor gate nodes g0p, g1p, g2p and gfp of the first bank to check that the gates settle. The redrawn bank names its gates per unit (g00p, ...), so the three decks failed at every corner in the first full run after the redraw.
+
+Fix: the decks probe the first unit of each group (g00p, g10p, g20p, gf0p); every unit has the same gate network.
+
+## Tails near triode at slow with the trimmed current
+With the Q code at 14 of 15 at slow, the always-on tails read 16.4 mV of Vds - Vdsat at 1.14 V against the project's 50 mV (`signoff sim signoff/qtank.toml standin --corner slow`). At tt the tails' unit resistors drop 64 mV and the switches 15 mV, and the tails' Vdsat is about 0.19 V at tt and 0.21 V at slow (scratch operating-point deck on signoff's tt cells, and the headroom bench's printout).
+
+Attempts, each on a scratch copy with the extracted netlist edited to the new sizes (`signoff sim` of the `trim` bench at slow, and of the `standin` bench with the headroom bench alone at the committed codes):
+
+| Attempt | Unit resistor | Reference rsil RR | Headroom at slow | Trim at slow |
+|---|---|---|---|---|
+| 1 | 0.875 um (half) | 35 um (half) | 56.1 mV (119.3 mV at tt) | no setting: Q code 15 needed, noise figure 5.88 dB at input code 3, over 5.6 dB |
+| 2 | 0.875 um | 50 um | 28.6 mV | Q code 12, input code 3, 5.54 dB |
+| 3 | 0.875 um | 70 um | -6.4 mV | Q code 9, input code 3, 5.21 dB |
+
+With half the degeneration the tails' noise reaches the tank less degenerated, and the noise figure at slow rises unless the units carry more current, which takes back the headroom. Not fixed: the design keeps the 1.75 um unit resistor and the 70 um RR, and `standin_tail_headroom` stands in `signoff/pending`. The lever left is a lower current density in the tails (wider unit tails with the reference widened alike) or a wider pair to lift the source nodes, both changes to the drawn unit cell.
+
 ## Logic block below the kit's density rules
 The kit's minimal KLayout deck, run once on the flow's GDS, reported ten density and fill items: Activ at 24.3 %, Metal1 to Metal5 at 18.7 to 32.0 % against at least 35 %. The block is small, so the deck measures each layer over its own outline, and the stock flow fills only the core with coarse shapes. The kit's filler macros alone still left six items, and they fill only inside an EdgeSeal ring that a block does not have.
 
