@@ -38,9 +38,9 @@ Every figure is after trim at the codes below, with a 50 ohm source, from `signo
 | model against AC gain | at most 2 dB | 0.11 dB | 0.11 dB | 0.11 dB | model |
 | tail headroom at 1.14 V (project row) | at least 50 mV | 91.9 mV | 16.4 mV, missed | 175.1 mV | extracted, `headroom` |
 | bandwidth (stretch) | at most 40 MHz | 60.9 MHz | | 61.1 MHz | extracted |
-| S11 at the centre (stretch) | at most -10 dB | -5.8 dB | -3.5 dB | -7.4 dB | extracted, `make datasheet-plots` |
+| S11, 5.15 to 5.35 GHz (stretch) | at most -10 dB | -5.8 dB | -3.5 dB | -7.4 dB | extracted, `make datasheet-plots` |
 
-The kick, power and function figures and the slow column are from `signoff sim signoff/qtank.toml BENCH --corner C` on the same build, the rest from `signoff run signoff/qtank.toml`. The S11 figures are at the centre, from `make datasheet-plots`; the worst S11 over 5.15 to 5.35 GHz and the reach's gain and bandwidth ranges were not re-read for this build.
+The kick, power and function figures and the slow column are from `signoff sim signoff/qtank.toml BENCH --corner C` on the same build, the rest from `signoff run signoff/qtank.toml`. The S11 figures are the worst over the band (at 5245, 5244 and 5150 MHz), from `make datasheet-plots`; the reach's gain and bandwidth ranges were not re-read for this build.
 
 The model's 1 dB points agree with tones on transistors within 0.2 dB at tt and fast; at slow the tones up to -42 dBm compress 0.35 dB at most, so the transistors place its 1 dB point above -42 dBm (doc/crossings.md, doc/compression.md). The tails' headroom at slow is open in `signoff/pending`.
 
