@@ -18,8 +18,9 @@ T {1 kohm, isolates the tail line
 from the reference} 110 -60 0 1 0.2 0.2 {}
 T {PMOS diode for the replica
 and buffer legs} 1140 -250 0 0 0.2 0.2 {}
-T {degenerated copy of the
-reference, about 49 uA} 1140 -115 0 0 0.2 0.2 {}
+T {degenerated copy of the reference; MW at
+l = 0.13 um and 2.6 um keeps vb_in where it was
+when MR became l = 0.13 um (doc/design_failures.md)} 1140 -115 0 0 0.2 0.2 {}
 T {sets the Widlar current} 1150 135 0 0 0.2 0.2 {}
 T {base of the input current code: 0.69 of
 the replica current at code 2} 1840 -250 0 0 0.2 0.2 {}
@@ -449,7 +450,10 @@ C {lab_pin.sym} 1970 670 0 1 {name=lSI1d sig_type=std_logic lab=pi1}
 C {lab_pin.sym} 1970 730 0 1 {name=lSI1s sig_type=std_logic lab=vb_in}
 C {lab_pin.sym} 1930 700 0 0 {name=lSI1g sig_type=std_logic lab=i1}
 C {lab_pin.sym} 1970 700 0 1 {name=lSI1b sig_type=std_logic lab=vss}
-T {bit switch, on at vdd
-with vb_in at its source} 1740 760 0 0 0.2 0.2 {}
+T {bit switch, on at vdd with vb_in at its
+source; 4 um in two fingers, because 1 um
+starved the leg at slow (doc/design_failures.md);
+MPI0 0.5 um and MPI1 1 um: binary steps of
+0.16 of the code-2 current} 1740 760 0 0 0.2 0.2 {}
 C {ipin.sym} -360 -90 0 0 {name=p9 lab=i0}
 C {ipin.sym} -360 -60 0 0 {name=p10 lab=i1}

@@ -950,14 +950,16 @@ C {lab_pin.sym} 920 1430 0 0 {name=l133 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 920 1640 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1740 0 0 {name=l135 sig_type=std_logic lab=vb_var}
 C {lab_pin.sym} 1040 1740 0 1 {name=l136 sig_type=std_logic lab=vb_var}
-T {unit cap: 10 um square, 100 um2, about 152 fF,
+T {unit cap: 10 um square, 100 um2, about 152 fF
+(scaled by area from the 120 um2 unit's 182 fF),
 about five times the unit varactor; the bank is
 0.83 of its first drawn size, so that with no fixed
 caps the trimmed centre sits near coarse code 4
 at every corner (tt: 5.03 to 5.49 GHz from code 0
 to 7, doc/design_failures.md)} 780 -225 0 0 0.2 0.2 {}
 T {unit varactor, Nx 1, w 8.1 um: about 31 fF a gate
-in accumulation and 17 fF in depletion at tt;
+in accumulation and 17 fF in depletion at tt, scaled
+by width from the 9.74 um unit's 37 and 21 fF;
 bits 2, 4 and 8 units, fine 3 units} 780 -120 0 0 0.2 0.2 {}
 T {unit gate resistor: 33 kohm at tt; gate time
 constant about 6.0 ns at tt and 7.2 ns at slow,
