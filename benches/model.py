@@ -79,17 +79,22 @@ xroute_n tank_n 0 cparasitic C=10f
 """
 
 
-def small_signal_deck(sim):
-    tank = """* TANK
+def tank_and_control(probe_ac):
+    """The tank inductors, the current probe across the tank and the head of the control block."""
+    return f"""* TANK
 xlt_p vdd tank_p ind_q10 l=1n
 xlt_n vdd tank_n ind_q10 l=1n
-iprobe tank_n tank_p dc 0 ac 0
+iprobe tank_n tank_p dc 0 ac {probe_ac}
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option noopiter
+"""
+
+
+def small_signal_deck(sim):
+    tank = tank_and_control(0) + """option noopiter
 op
 print v(tank_p) v(tank_n) > tank_dc.txt
 alter vs acmag=1
@@ -116,16 +121,7 @@ def pair_deck(sim, tails):
     # The Q cell's admittance at the tone and at the top of the admittance row's range. With
     # its tails off the cell is left with its rising-loss branch and its capacitance, so the
     # difference is the pair's own conductance.
-    tank = f"""* TANK
-xlt_p vdd tank_p ind_q10 l=1n
-xlt_n vdd tank_n ind_q10 l=1n
-iprobe tank_n tank_p dc 0 ac 1
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-ac lin 3 {TONE_HZ} {PAIR_TOP_HZ}
+    tank = tank_and_control(1) + f"""ac lin 3 {TONE_HZ} {PAIR_TOP_HZ}
 let y_qenh = (i(vqenh_p) - i(vqenh_n))/2/v(tank_p,tank_n)
 wrdata pair_{tails}.txt y_qenh
 .endc

@@ -120,13 +120,15 @@ class LnaSimulator:
         control = [".control", "option numdgt=12", "option noopiter", *self.codes(q, c, vtune),
                    f"noise v(tank_p,tank_n) vs lin 1 {freq:.9g} {freq:.9g} 1", "setplot noise1",
                    "print onoise_spectrum onoise_rs_p onoise_rs_n > noise_point.txt", ".endc", ".end", ""]
-        stale = self.folder / "noise_point.txt"
-        if stale.exists():
-            stale.unlink()
+        printout = self.folder / "noise_point.txt"
+        if printout.exists():
+            printout.unlink()
         self.batches += 1
         run(self.deck(NOISE_SOURCES + "\n".join(control), "qtank_lna, noise at one point"), self.folder, "noise_point")
+        if not printout.exists():
+            raise SimulationError(f"ngspice wrote no {printout}")
         values = {}
-        for line in (self.folder / "noise_point.txt").read_text().splitlines():
+        for line in printout.read_text().splitlines():
             match = re.match(r"\s*(onoise_\w+)\s*=\s*(\S+)", line)
             if match:
                 values[match[1]] = float(match[2])

@@ -91,7 +91,7 @@ def test_noise_figure_of_known_densities(tmp_path, monkeypatch):
 def test_noise_figure_refuses_what_it_cannot_read(tmp_path, monkeypatch, printed):
     (tmp_path / "noise_point.txt").write_text("onoise_spectrum = 2e-09\nonoise_rs_p = 1e-09\nonoise_rs_n = 1e-09\n")
     monkeypatch.setattr(spice, "run", noise_run(printed))
-    with pytest.raises((spice.SimulationError, FileNotFoundError)):
+    with pytest.raises(spice.SimulationError):
         simulator(tmp_path).noise_figure(10, 5, 0.6, 5.25e9)
 
 
