@@ -212,7 +212,7 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - E14
      - The extraction takes 49 fF (bank) and 17.5 fF (Q cell) of Magic's capacitance inside lone varactor PCells off as the model's own; about 3 % of the centre rides on it.
      - minor
-     - Kept: the kit's model holds that capacitance. One run with it restored is recorded here and in doc/kit_defects.md.
+     - Kept: the kit's model holds that capacitance. One run with it restored is recorded here.
      - Reach with the capacitance restored (layout/extracted.py edited in a scratch copy to take nothing off, 38.8 fF in the bank and 17.5 fF in the Q cell, then ``signoff sim`` of the ``reach`` bench on the design of commit 0d7cb14): at tt no Q code qualified at any coarse code (code 15 at coarse code 0 gave 102.7 MHz), and at fast the largest gap was 18.2 MHz against the 10 MHz limit. Where the added loss comes from was not separated.
    * - F1
      - An input code chosen by gain alone would raise the noise figure at slow past 6 dB.

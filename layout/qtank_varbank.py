@@ -29,7 +29,7 @@ ARRAY = [
 ]
 CONTROL = {"0": "c0", "1": "c1", "2": "c2", "f": "vtune", "D": "vss"}
 
-PITCH = 12.6         # column pitch: the cap's Metal5 plate (11.56) and space
+PITCH = 12.6         # column pitch: the cap's Metal5 plate (CAP + 0.6) and space
 CAP = 10.0           # unit cap side, 100 um^2
 VAR_W = 8.1          # unit varactor width (um); its gate bars lie 0.3 to 0.56 um inside VAR_W / 2
 STACK = (5.05, 6.55)  # gate band and via stack beyond the gate bars, level with the gate resistor's near end (|y| from the unit centre)

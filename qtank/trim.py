@@ -344,7 +344,7 @@ def bandwidth_step(result, neighbours):
 
 
 def codes_differing(result, committed, shifted):
-    """How many of the committed (q, c, vtune) differ from the trimmed codes.
+    """How many of the committed (q, c, vtune, input code) differ from the trimmed codes.
 
     q, c and the input code differ when they are not equal. vtune differs when, at the trimmed
     codes, it moves the centre more than FC_TOLERANCE from the trimmed centre. A centre that

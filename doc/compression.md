@@ -24,7 +24,7 @@ The redrawn cell uses unit tails of l = 0.13 um (each unit a 5.6 um device, a 5.
 | slow (corrected varactor) | -2533 uS | -2703 uS | 6.69 % |
 | fast | -2591 uS | -2733 uS | 5.51 % |
 
-The rise is near the plan's 5 % and not below it; the rest is the source nodes' wiring (about 6.6 fF each to vss in the drawn cell, 0.65 fF between them) and the switches' drains. With the smaller rise the rising-loss branch's resistors are 14 um wide instead of 9 um (about 13 ohm instead of 22 ohm), and Re(Y) from 4 to 7 GHz stays positive at every corner.
+The rise is near the plan's 5 % and not below it. It was not split into tails and wiring for the redrawn cell; its source nodes carry 6.5 to 6.7 fF of wiring to vss and 0.65 fF between them (doc/floorplan.md). With the smaller rise the rising-loss branch's resistors are 14 um wide instead of 9 um (about 13 ohm instead of 22 ohm), and Re(Y) from 4 to 7 GHz stays positive at every corner.
 
 ## The 1 dB point now
 
