@@ -10,11 +10,11 @@ rs_n sn rf_n 25
 * TAIL REPLICA
 * An always-on tail device biased at the operating point of XT0P or XT0N, so that the
 * model's own saturation voltage can be read whatever the instance names in the netlist.
-* Its size is XT0P's and XT0N's: 56 um in 20 fingers at l = 0.13 um, the ten always-on units of 5.6 um.
+* Its size is XT0P's and XT0N's: 51.52 um in 16 fingers at l = 0.13 um, the eight always-on units of 6.44 um.
 vrd rd 0 dc 0.3
 vrg rg 0 dc 0.5
 vrs rs 0 dc 0.1
-xreplica rd rg rs 0 sg13_lv_nmos w=56u l=0.13u ng=20
+xreplica rd rg rs 0 sg13_lv_nmos w=51.52u l=0.13u ng=16
 
 .control
 option numdgt=12

@@ -108,16 +108,16 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - At -45 dBm the buffer's load current nearly reaches its sink current, and its input admittance moves with swing. The model leaves the buffer out.
      - serious
      - Buffer sink 0.45 mA a side. The model's block runs include the buffer with the mixer load in place.
-     - ``model`` bench: the loaded buffer's conductance rises 1.4 uS at 200 mV of swing at tt, 7 % of the tank's change; ``make p1db-transistors`` and the model agree within 0.2 dB on the 1 dB point (doc/compression.md).
+     - ``model`` bench: the loaded buffer's conductance rises 1.4 uS at 200 mV of swing at tt, 7 % of the tank's change; ``make p1db-transistors`` and the model agree within 0.3 dB on the 1 dB point at tt and fast (doc/crossings.md).
    * - S2
      - One DAC step is wider than the window that trim accepts at fast.
      - serious
-     - The tails are set by a reference that tracks the corner (C1), and one LSB is 75 uA on 0.93 mA always-on. The step is at most 12.5 MHz at tt, slow and fast.
+     - The tails are set by a reference that tracks the corner (C1), and one LSB is 128 uA on 1.02 mA always-on at tt. The step is at most 14.4 MHz at tt, slow and fast.
      - ``trim`` bench at every corner prints step_mhz, held at 15 MHz or less by ``trim_step``; ``make crossings`` for the crossings.
    * - S3
      - The rising-loss branch is too small to keep the admittance positive at fast.
      - serious
-     - The branch is now a varactor held in accumulation with rppd series resistors, whose loss barely moves with the corner, sized at the corner with the least (C1 note in doc/design_failures.md). With the blocks extracted the pair's source nodes bypassed 300 ohm of degeneration near 7 GHz, so the degeneration is now 250 ohm with 22 ohm branch resistors (doc/design_failures.md). Least Re(Y) 93, 41 and 130 uS at tt, slow and fast.
+     - The branch is now a varactor held in accumulation with rppd series resistors, whose loss barely moves with the corner, sized at the corner with the least (C1 note in doc/design_failures.md). With the blocks extracted the pair's source nodes bypassed 300 ohm of degeneration near 7 GHz, so the degeneration was cut to 250 ohm with 22 ohm branch resistors (doc/design_failures.md); the short unit tails later allowed about 290 ohm and 13 ohm (doc/compression.md). Least Re(Y) 105.0, 58.3 and 147.7 uS at tt, slow and fast.
      - ``admittance`` at tt and fast (``admittance_tt_fast``), the stand-in at slow (``standin_admittance``), 20 mismatch samples (``admittance_mismatch``).
    * - S4
      - The DAC range ignores the loss branch's corner spread, so slow cannot be trimmed.
@@ -132,12 +132,12 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - C1
      - The Q DAC cannot reach the corners: 58 % of the tail is always on and a fixed mirror holds it, while the pair's conductance follows mobility. Fast oscillates from code 2, slow needs 4 units beyond code 15.
      - serious
-     - The spread came mostly from the cmim rising-loss branch (C R^2 loss, plus or minus 35 % with the passives), which is replaced. The tails copy a diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so they rise at hot, ff and wcs. Always-on 0.93 mA (at most 0.49 of the trimmed current at tt, slow and fast), LSB 75 uA. The trimmed codes are 14, 13 and 13, so the window is narrow.
+     - The spread came mostly from the cmim rising-loss branch (C R^2 loss, plus or minus 35 % with the passives), which is replaced. The tails copy a diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref, so they rise at hot, ff and wcs. Always-on 1.02 mA at tt (0.40, 0.40 and 0.47 of the trimmed current at tt, slow and fast), LSB 128 uA. The trimmed codes are 12, 12 and 9, with three or more spare codes above each.
      - ``trim`` bench at tt, slow and fast (codes, step_mhz, spare codes, codes_differing); ``make crossings``, which misses at ff with wcs passives (``crossing_fast_wcs`` in signoff/pending).
    * - C2
      - The Q tails leave saturation at 1.14 V.
      - serious
-     - Pair 40 um, tails at a lower current density with a 75 mV degeneration drop.
+     - Pair 40 um, tails at a lower current density with a 66 mV degeneration drop at tt. At slow they keep 18.4 mV, under the 50 mV aim (``standin_tail_headroom`` in signoff/pending).
      - ``headroom`` bench (least Vds - Vdsat with the supply at 1.14 V), held at 50 mV by ``tail_headroom`` and ``standin_tail_headroom``.
    * - C3
      - Noise figure at slow is 6.4 dB.
@@ -188,11 +188,11 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - The input 1 dB point was -47.3, -45.5 and -49.2 dBm at tt, slow and fast; the pair cancelled 94 % of the tank's loss, 1.35 mS of it the rising-loss branch.
      - serious
      - Unit tails at l = 0.13 um cut the pair's conductance rise to 7 GHz from about 12.5 % to about 6 %, so the rising-loss branch is smaller (about 13 ohm, 14 um); an input-current code chosen by the trim by gain and by the ``.noise`` figure; the widest Q code under a 70 MHz ceiling; more pair current within 10 mW. Every attempt is in doc/compression.md.
-     - ``model`` bench p1db at every corner (row ``p1db``, doc/compression.md); ``make p1db-transistors`` (doc/crossings.md); Re(Y) and kick at every corner (rows ``admittance_tt_fast``, ``standin_admittance``, ``kick_tt_fast``, ``standin_kick``); planted fault ``input_code_gates_high.patch`` caught by ``p1db``. Re(Y) and kick at the crossings were not run.
+     - ``model`` bench p1db at every corner (row ``p1db``, doc/compression.md); ``make p1db-transistors`` (doc/crossings.md); Re(Y) and kick at every corner (rows ``admittance_tt_fast``, ``standin_admittance``, ``kick_tt_fast``, ``standin_kick``); planted fault ``input_code_gates_high.patch``, which no longer moves ``p1db`` past its limit (-44.92 dBm at fast) and is a listed miss. Re(Y) and kick at the crossings were not run.
    * - E2
      - The Q DAC was not common-centroid: each bit in its own row, single p and n tail resistors 81 um apart, the p slots at the row ends.
      - serious
-     - layout/qtank_qenh.py builds each side's DAC from unit tail cells (device, switch, resistor), three rows of eleven columns, each bit's units placed symmetrically about that side's centre with the always-on units, dummies at the row ends; the tail resistors are unit instances in the schematic.
+     - layout/qtank_qenh.py builds each side's DAC from unit tail cells (device, switch, resistor), three rows of eleven columns, each bit's units placed symmetrically about that side's centre with the always-on units, dummies at the row ends and in the middle of the outer rows; the tail resistors are unit instances in the schematic.
      - DRC and LVS in ``signoff run signoff/qtank_qenh.toml``; the layout script prints each group's centroid offset (all 0.000 um, doc/floorplan.md).
    * - E3
      - The varactor bank was not common-centroid: one varactor size a bit, stacked top to bottom; cmim perimeters not binary; unlike dummies.
@@ -207,8 +207,8 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - E13
      - Crossings: at ff, -20 C, 1.26 V with wcs passives Q code 15 left 117.5 MHz; at ff, 85 C, 1.14 V the trim took code 15 with no spare.
      - moderate
-     - Not fixed at ff with wcs passives: code 15 leaves 119.7 MHz, because the tail reference follows wcs by only 3.6 %. ff, 85 C, 1.14 V now keeps two spare codes. ss, -20 C, 1.14 V with wcs passives now takes code 15 with no spare.
-     - ``make crossings`` (doc/crossings.md); the two misses are ``crossing_fast_wcs`` and ``crossing_slow_cold`` in signoff/pending.
+     - Not fixed at ff with wcs passives: code 15 leaves 100.9 MHz, because the tail reference follows wcs by only 3.6 %. ff, 85 C, 1.14 V keeps four spare codes, and ss, -20 C, 1.14 V with wcs passives three.
+     - ``make crossings`` (doc/crossings.md); the miss is ``crossing_fast_wcs`` in signoff/pending.
    * - E14
      - The extraction takes 49 fF (bank) and 17.5 fF (Q cell) of Magic's capacitance inside lone varactor PCells off as the model's own; about 3 % of the centre rides on it.
      - minor
@@ -232,13 +232,18 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
    * - F4
      - Lever 1 had no realisation; levers 2 and 3 alone give only about 2.2 to 2.9 dB at fast.
      - serious
-     - The source-node split was measured first (doc/compression.md); short unit tails carry it. The tails' headroom at slow is not met (16.4 mV against 50 mV); three attempts on the unit resistor are in doc/design_failures.md.
+     - The source-node split was measured first (doc/compression.md); short unit tails carry it. The tails' headroom at slow is not met (18.4 mV against 50 mV); three attempts on the unit resistor are in doc/design_failures.md.
      - ``model`` bench prints ``pair_g_5250_us``, ``pair_g_7000_us`` and ``pair_rise_pct`` at every corner; ``tail_headroom`` and ``standin_tail_headroom``. The tails at the 1 dB swing at slow were not checked by a bench of their own.
    * - F5
      - A redraw interleaving p and n tail units about one centre would put s_p and s_n side by side again.
      - serious
      - Each side is common-centroid about its own centre, the sides mirrored, s_p and s_n on separate spines.
      - Extracted s_p and s_n capacitances in doc/floorplan.md; admittance extracted at tt and fast and through the stand-in at slow.
+   * - G1
+     - Slow transistors at 85 C and 1.26 V: no Q code gave 35 dB within 80 MHz.
+     - moderate
+     - Eight always-on units and a unit tail 1.15 times larger.
+     - ``gain_slow_high_supply`` and ``bandwidth_slow_high_supply`` (37.92 dB, 62.3 MHz); no spare code, ``crossing_slow_high_supply``.
    * - K1
      - The kit's svaricap well diode (dsubw, vj = 0.1 V, no tlevc) gives NaN from 52.5 C with a positively biased well.
      - serious

@@ -110,22 +110,24 @@ def gate_bar(x1, x2, y, pitch):
 
 
 # TAIL ARRAYS
-# Each side holds 3 rows of 11 unit columns, a dummy at each end. Rows 0 and 2 are alike and every
-# row is symmetric about its middle column, so each group's centroid falls on its side's centre.
-# Groups: 0 always on (10 units), 1 to 4 the bits q0 to q3 (1, 2, 4 and 8 units), d dummy.
-ROWS = ["d040404040d", "dd3231323dd", "d040404040d"]
+# Each side holds 3 rows of 11 unit columns, a dummy at each end and in the middle of rows 0 and 2.
+# Rows 0 and 2 are alike and every row is symmetric about its middle column, so each group's
+# centroid falls on its side's centre, the q0 unit. The always-on count is even for this reason.
+# Groups: 0 always on (8 units), 1 to 4 the bits q0 to q3 (1, 2, 4 and 8 units), d dummy.
+ROWS = ["d0404d4040d", "dd3231323dd", "d0404d4040d"]
 GATE = {"0": "vdd", "1": "q0", "2": "q1", "3": "q2", "4": "q3"}
 UNIT_PITCH = 3.0
-ROW_PITCH = 11.7
+ROW_PITCH = 12.4
 INNER = 3.0                                      # |x| of the inner dummy column
 OUTER = INNER + len(ROWS[0]) * UNIT_PITCH + 0.5  # |x| of the first outer spine
 RING = OUTER + 3.3
 PITCH = 0.51                                     # finger pitch of the kit's nmos
 
 # unit geometry, x from the unit's inner edge, y from the bottom of the T row
-T_TOP = 2.8
+T_TOP = 3.22
 S_TOP = -0.7
-S_BOTTOM = S_TOP - 1.87
+S_FINGER = 2.145
+S_BOTTOM = S_TOP - S_FINGER
 R_BAR = S_BOTTOM - 0.35
 Q_BAR = S_BOTTOM - 0.9
 R_X = 1.5
@@ -138,7 +140,7 @@ FIRST_VIA = {"a": -0.35, "q": Q_BAR, "r": R_BAR}
 
 # Metal3 track slots under each row, by kind and group; the single unit of q0 needs no a or r track.
 TRACKS = {
-    "d040404040d": {"a0": 0, "a4": 1, "r0": 4, "r4": 5, "q0": 7, "q4": 8},
+    "d0404d4040d": {"a0": 0, "a4": 1, "r0": 4, "r4": 5, "q0": 7, "q4": 8},
     "dd3231323dd": {"a3": 0, "a2": 1, "r3": 4, "r2": 5, "q3": 7, "q2": 8, "q1": 9},
 }
 OUTER_SPINES = ["a0", "r0", "a4", "r4"]
@@ -149,13 +151,13 @@ def track_y(row_y, slot):
     return row_y - 0.35 - 0.6 * slot
 
 
-# The 5.6 um switch cannot be three equal fingers on the 5 nm grid, so each unit switch is a
-# two-finger part of 3.73 um and a one-finger part of 1.87 um; the kit's LVS adds them up to 56 um
-# for the always-on stack exactly as drawn in the schematic.
-t_cell = pcell("nmos", model="sg13_lv_nmos", w="5.6u", l="0.13u", ng="2")
-s_two = pcell("nmos", model="sg13_lv_nmos", w="3.73u", l="0.13u", ng="2")
-s_one = pcell("nmos", model="sg13_lv_nmos", w="1.87u", l="0.13u", ng="1")
-r_cell = pcell("rppd", w="0.88u", l="1.75u", b="0")
+# Each unit switch is a two-finger and a one-finger part of S_FINGER wide fingers, and the kit's
+# LVS adds them up to the schematic's three-finger device.
+t_cell = pcell("nmos", model="sg13_lv_nmos", w="6.44u", l="0.13u", ng="2")
+s_two = pcell("nmos", model="sg13_lv_nmos", w=f"{2 * S_FINGER:g}u", l="0.13u", ng="2")
+s_one = pcell("nmos", model="sg13_lv_nmos", w=f"{S_FINGER:g}u", l="0.13u", ng="1")
+R_W = 1.01
+r_cell = pcell("rppd", w=f"{R_W:g}u", l="1.75u", b="0")
 
 
 def unit(sign, x, y, group):
@@ -170,12 +172,12 @@ def unit(sign, x, y, group):
             top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(-(x + dx), y + dy))))
 
     put(t_cell, 0, 0)
-    put(s_two, 0, S_TOP - 1.865)
+    put(s_two, 0, S_BOTTOM)
     put(s_one, 1.62, S_BOTTOM)
     put(r_cell, R_X, R_Y)
 
     # bottom pin of R to the row's tap
-    lbox("Metal1", R_X + 0.02, TAP_Y, R_X + 0.86, R_Y - 0.13)
+    lbox("Metal1", R_X + 0.02, TAP_Y, R_X + R_W - 0.02, R_Y - 0.13)
 
     if group == "d":
         # every terminal on vss: one poly bar under both rows of gates, all columns on Metal1
@@ -190,6 +192,7 @@ def unit(sign, x, y, group):
             lbox("Metal1", cx - 0.08, S_TOP, cx + 0.08, -0.2)
         lbox("Metal1", R_X + 0.02, R_Y + 1.88, 2.86, R_Y + 2.18)
         lbox("Metal1", 2.56, TAP_Y, 2.86, -0.2)
+        lbox("Metal1", R_X + R_W - 0.3, TAP_Y, 2.86, R_Y - 0.13)
         return None
 
     # gate of T up to the vb_tail bar

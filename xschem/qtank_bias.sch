@@ -401,7 +401,7 @@ T {INPUT CURRENT CODE} 1600 400 0 0 0.3 0.3 {}
 T {0.16 of the replica current a step, so the
 trim holds the gain near 36.5 dB at each corner;
 tt trims to code 1: 0.86 mA a side in the input
-pair, 8.04 mA from the supply in all (9.65 mW)} 1600 440 0 0 0.2 0.2 {}
+pair, 7.91 mA from the supply in all (9.50 mW)} 1600 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 560 0 0 {name=MPI0
 l=0.5u
 w=0.5u

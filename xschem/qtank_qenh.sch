@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {CROSS-COUPLED PAIR} 2400 -740 0 0 0.4 0.4 {}
-T {2.62 mA a side at tt with the trimmed
-Q code 14; wide enough to keep the tails
+T {2.55 mA a side at tt with the trimmed
+Q code 12; wide enough to keep the tails
 out of triode at 1.14 V} 2340 -625 0 0 0.2 0.2 {}
 T {matched to M5} 2750 -615 0 0 0.2 0.2 {}
 T {about 290 ohm between split sources:
 less would let one DAC step move the
-bandwidth more than 15 MHz (9.6 to 11.7 MHz
+bandwidth more than 15 MHz (11.2 to 14.4 MHz
 now), more lets Re(Y) fall near 7 GHz} 2490 -410 0 0 0.2 0.2 {}
 T {RISING-LOSS BRANCH} 3200 -740 0 0 0.4 0.4 {}
 T {about 13 ohm each (14 um wide), rppd so
@@ -22,24 +22,27 @@ rise to about 6 % (doc/compression.md)} 3420 -570 0 0 0.2 0.2 {}
 T {svaricap held in accumulation (well at vss),
 its C moves 4 % against the cmim's 10 %} 3420 -450 0 0 0.2 0.2 {}
 T {TAILS P SIDE} 100 -250 0 0 0.5 0.5 {}
-T {ALWAYS ON, 10 UNITS, 1.09 MA AT TT} 120 -150 0 0 0.3 0.3 {}
-T {BIT 0, 1 UNIT, 109 UA AT TT} 620 -150 0 0 0.3 0.3 {}
-T {BIT 1, 2 UNITS, 218 UA} 1120 -150 0 0 0.3 0.3 {}
-T {BIT 2, 4 UNITS, 436 UA} 1620 -150 0 0 0.3 0.3 {}
-T {BIT 3, 8 UNITS, 872 UA} 2120 -150 0 0 0.3 0.3 {}
-T {unit tail 5.6 um, l 0.13 um: a short tail
+T {ALWAYS ON, 8 UNITS, 1.02 MA AT TT} 120 -150 0 0 0.3 0.3 {}
+T {BIT 0, 1 UNIT, 128 UA AT TT} 620 -150 0 0 0.3 0.3 {}
+T {BIT 1, 2 UNITS, 255 UA} 1120 -150 0 0 0.3 0.3 {}
+T {BIT 2, 4 UNITS, 510 UA} 1620 -150 0 0 0.3 0.3 {}
+T {BIT 3, 8 UNITS, 1.02 MA} 2120 -150 0 0 0.3 0.3 {}
+T {unit tail 6.44 um, l 0.13 um: a short tail
 puts little capacitance on the source node,
 so the pair's conductance rises only about
-6 % to 7 GHz; always on 0.42 of the trimmed
-2.62 mA at tt, under half} 380 -20 0 0 0.2 0.2 {}
+6 % to 7 GHz. Eight units on and a unit of
+1.15 times the 5.6 um one at its density
+span slow from 1.14 to 1.26 V, where the
+pair's conductance at a code falls 5 %;
+always on 0.40 of 2.55 mA at tt, 0.47 at fast} 380 -20 0 0 0.2 0.2 {}
 T {always on, same stack
 as the DAC bits} 380 120 0 0 0.2 0.2 {}
 T {unit degeneration resistor, one per unit:
-rppd 0.88 by 1.75 um, 64 mV at tt; it also
+rppd 1.01 by 1.75 um, 66 mV at tt; it also
 degenerates the tail's noise (halving it
 raised the noise figure at slow, doc/compression.md)} 380 230 0 0 0.2 0.2 {}
 T {one unit: one step moves the
-bandwidth 9.6 to 11.7 MHz} 880 -20 0 0 0.2 0.2 {}
+bandwidth 11.2 to 14.4 MHz} 880 -20 0 0 0.2 0.2 {}
 T {bit switch} 880 120 0 0 0.2 0.2 {}
 T {unit resistor} 880 230 0 0 0.2 0.2 {}
 T {two LSB} 1380 -20 0 0 0.2 0.2 {}
@@ -52,11 +55,11 @@ T {eight LSB} 2380 -20 0 0 0.2 0.2 {}
 T {bit switch} 2380 120 0 0 0.2 0.2 {}
 T {unit resistors, one per unit} 2380 230 0 0 0.2 0.2 {}
 T {TAILS N SIDE} 3000 -250 0 0 0.5 0.5 {}
-T {BIT 3, 8 UNITS, 872 UA} 3020 -150 0 0 0.3 0.3 {}
-T {BIT 2, 4 UNITS, 436 UA} 3520 -150 0 0 0.3 0.3 {}
-T {BIT 1, 2 UNITS, 218 UA} 4020 -150 0 0 0.3 0.3 {}
-T {BIT 0, 1 UNIT, 109 UA AT TT} 4520 -150 0 0 0.3 0.3 {}
-T {ALWAYS ON, 10 UNITS, 1.09 MA AT TT} 5020 -150 0 0 0.3 0.3 {}
+T {BIT 3, 8 UNITS, 1.02 MA} 3020 -150 0 0 0.3 0.3 {}
+T {BIT 2, 4 UNITS, 510 UA} 3520 -150 0 0 0.3 0.3 {}
+T {BIT 1, 2 UNITS, 255 UA} 4020 -150 0 0 0.3 0.3 {}
+T {BIT 0, 1 UNIT, 128 UA AT TT} 4520 -150 0 0 0.3 0.3 {}
+T {ALWAYS ON, 8 UNITS, 1.02 MA AT TT} 5020 -150 0 0 0.3 0.3 {}
 T {as T4P} 3280 -20 0 0 0.2 0.2 {}
 T {as S4P} 3280 120 0 0 0.2 0.2 {}
 T {as R4P} 3280 230 0 0 0.2 0.2 {}
@@ -218,22 +221,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=T0P
 l=0.13u
-w=56u
-ng=20
+w=51.52u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=S0P
 l=0.13u
-w=56u
-ng=30
+w=51.48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P[9:0]
-w=0.88e-6
+C {sg13g2_pr/rppd.sym} 220 260 0 0 {name=R0P[7:0]
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -243,22 +246,22 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 0 0 0 {name=T0N
 l=0.13u
-w=56u
-ng=20
+w=51.52u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 5100 140 0 0 {name=S0N
 l=0.13u
-w=56u
-ng=30
+w=51.48u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N[9:0]
-w=0.88e-6
+C {sg13g2_pr/rppd.sym} 5120 260 0 0 {name=R0N[7:0]
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -268,7 +271,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=T1P
 l=0.13u
-w=5.6u
+w=6.44u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -276,14 +279,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 140 0 0 {name=S1P
 l=0.13u
-w=5.6u
+w=6.435u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 720 260 0 0 {name=R1P
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -293,7 +296,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=T1N
 l=0.13u
-w=5.6u
+w=6.44u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -301,14 +304,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 140 0 0 {name=S1N
 l=0.13u
-w=5.6u
+w=6.435u
 ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4620 260 0 0 {name=R1N
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -318,7 +321,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=T2P
 l=0.13u
-w=11.2u
+w=12.88u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -326,14 +329,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 140 0 0 {name=S2P
 l=0.13u
-w=11.2u
+w=12.87u
 ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1220 260 0 0 {name=R2P[1:0]
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -343,7 +346,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=T2N
 l=0.13u
-w=11.2u
+w=12.88u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -351,14 +354,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 140 0 0 {name=S2N
 l=0.13u
-w=11.2u
+w=12.87u
 ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 4120 260 0 0 {name=R2N[1:0]
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -368,7 +371,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=T3P
 l=0.13u
-w=22.4u
+w=25.76u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -376,14 +379,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 140 0 0 {name=S3P
 l=0.13u
-w=22.4u
+w=25.74u
 ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1720 260 0 0 {name=R3P[3:0]
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -393,7 +396,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=T3N
 l=0.13u
-w=22.4u
+w=25.76u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -401,14 +404,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 140 0 0 {name=S3N
 l=0.13u
-w=22.4u
+w=25.74u
 ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3620 260 0 0 {name=R3N[3:0]
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -418,7 +421,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=T4P
 l=0.13u
-w=44.8u
+w=51.52u
 ng=16
 m=1
 model=sg13_lv_nmos
@@ -426,14 +429,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 140 0 0 {name=S4P
 l=0.13u
-w=44.8u
+w=51.48u
 ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2220 260 0 0 {name=R4P[7:0]
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss
@@ -443,7 +446,7 @@ m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=T4N
 l=0.13u
-w=44.8u
+w=51.52u
 ng=16
 m=1
 model=sg13_lv_nmos
@@ -451,14 +454,14 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 140 0 0 {name=S4N
 l=0.13u
-w=44.8u
+w=51.48u
 ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 3120 260 0 0 {name=R4N[7:0]
-w=0.88e-6
+w=1.01e-6
 l=1.75e-6
 model=rppd
 body=vss

@@ -12,28 +12,29 @@ macaw-qtank is a 5.25 GHz differential low-noise amplifier for a direct-conversi
  iref --> qtank_bias --> vb_in, vb_cas, vb_tail, vb_var, vb_buf
 ```
 
-The Q-enhancement pair (40 um, about 290 ohm between its split sources) cancels most of the tank's loss at the trimmed code. Each side's tail DAC is built of unit tails (a 5.6 um device at l = 0.13 um, its switch and its own rppd resistor), 10 units always on and bits of 1, 2, 4 and 8 units, 109 uA a unit at tt. The short tails keep the pair's negative conductance within about 6 % from 5.25 to 7 GHz, so the rising-loss branch that holds the admittance positive up to 7 GHz (a varactor held in accumulation with 13 ohm rppd series resistors) is small. The tails copy a reference diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref. A 2-bit input-current code in qtank_bias sets the input pair's current to 0.69, 0.84, 1.00 or 1.16 of its design value; the trim chooses it with the Q code, for the widest bandwidth under 70 MHz at no less than 36.5 dB of gain and at most 5.6 dB of noise figure, which raises the input 1 dB point. The varactor bank is 17 unit cells (one varactor, two unit cmim, two gate resistors) in common-centroid groups with dummy units at the row ends.
+The Q-enhancement pair (40 um, about 290 ohm between its split sources) cancels most of the tank's loss at the trimmed code. Each side's tail DAC is built of unit tails (a 6.44 um device at l = 0.13 um, its switch and its own rppd resistor), 8 units always on and bits of 1, 2, 4 and 8 units, 128 uA a unit at tt. The DAC spans the slow corner from 1.14 to 1.26 V, where the pair's conductance at a given code falls by about 5 %. The short tails keep the pair's negative conductance within about 6 to 7 % from 5.25 to 7 GHz, so the rising-loss branch that holds the admittance positive up to 7 GHz (a varactor held in accumulation with 13 ohm rppd series resistors) is small. The tails copy a reference diode degenerated with rsil against the tails' rppd, with a bleed resistor on iref. A 2-bit input-current code in qtank_bias sets the input pair's current to 0.69, 0.84, 1.00 or 1.16 of its design value; the trim chooses it with the Q code, for the widest bandwidth under 70 MHz at no less than 36.5 dB of gain and at most 5.6 dB of noise figure, which raises the input 1 dB point. The varactor bank is 17 unit cells (one varactor, two unit cmim, two gate resistors) in common-centroid groups with dummy units at the row ends.
 
 ## Results
 
 | Row | Limit | tt | slow (stand-in) | fast |
 |---|---|---|---|---|
-| gain (ac) | at least 35 dB | 37.04 dB | 38.25 dB | 36.55 dB |
-| bandwidth (ac) | at most 80 MHz | 60.9 MHz | 59.7 MHz | 61.1 MHz |
-| reach | at most 10 MHz | 3.76 MHz | 3.34 MHz | 4.78 MHz |
-| noise figure | at most 6 dB | 5.49 dB | 5.21 dB | 4.96 dB |
-| admittance, least Re(Y) 4 to 7 GHz | at least 0 | 108.7 uS | 73.8 uS | 119.8 uS |
-| kick decay in 30 ns | at least 20 dB | 49.9 dB | 48.8 dB | 50.2 dB |
-| function, tone gain from power-up | at least 35 dB | 37.01 dB | 38.21 dB | 36.46 dB |
-| tail headroom at 1.14 V (project row) | at least 50 mV | 91.9 mV | 16.4 mV, missed | 175.1 mV |
-| power | at most 10 mW at tt | 9.65 mW | | |
-| p1db (model) | at least -45 dBm | -42.0 dBm | -39.1 dBm | -43.1 dBm |
-| model against AC gain | at most 2 dB | 0.11 dB | 0.11 dB | 0.11 dB |
+| gain (ac) | at least 35 dB | 36.92 dB | 38.69 dB | 36.92 dB |
+| bandwidth (ac) | at most 80 MHz | 61.8 MHz | 56.8 MHz | 69.0 MHz |
+| gain and bandwidth at 1.26 V, trimmed there (project rows) | at least 35 dB, at most 80 MHz | | 37.92 dB, 62.3 MHz | |
+| reach | at most 10 MHz | 4.09 MHz | 3.49 MHz | 4.86 MHz |
+| noise figure | at most 6 dB | 5.47 dB | 5.19 dB | 4.30 dB |
+| admittance, least Re(Y) 4 to 7 GHz | at least 0 | 105.0 uS | 58.3 uS | 147.7 uS |
+| kick decay in 30 ns | at least 20 dB | 50.7 dB | 46.4 dB | 56.6 dB |
+| function, tone gain from power-up | at least 35 dB | 36.90 dB | 38.69 dB | 36.85 dB |
+| tail headroom at 1.14 V (project row) | at least 50 mV | 93.6 mV | 18.4 mV, missed | 179.5 mV |
+| power | at most 10 mW at tt | 9.50 mW | | |
+| p1db (model) | at least -45 dBm | -41.8 dBm | -39.1 dBm | -43.2 dBm |
+| model against AC gain | at most 2 dB | 0.11 dB | 0.11 dB | 0.12 dB |
 | locking logic testbench, reset test | no failure, no unknown | 0 failures, 0 unknowns | | |
 | logic flow: violations (router and the kit's KLayout deck after its fill), setup and hold slack at slow and fast | 0, at least 0, at least 0 | 0, 1.773 ns, 0.110 ns | | |
-| bandwidth stretch | at most 40 MHz | 60.9 MHz, missed | not measured | 61.1 MHz, missed |
+| bandwidth stretch | at most 40 MHz | 61.8 MHz, missed | not measured | 69.0 MHz, missed |
 
-Every figure is from `signoff run signoff/qtank.toml` (the kick, power and function benches and the stand-in again with `signoff sim signoff/qtank.toml BENCH --corner C` after their varactor-gate probes were renamed) with qtank_input, qtank_qenh and qtank_varbank extracted and qtank_bias and qtank_buffer from their schematics, at the codes of `spice/trim.spice`. The slow column is the `standin` bench. The single-block configurations hold each block's own row with that block extracted. With qtank_input extracted the noise figure is at most 5.49 dB at tt and fast and 5.22 dB at slow. With qtank_qenh extracted Re(Y) stays above 130.8 uS at tt and fast and 104.7 uS at slow. The reach of qtank_varbank is simulated with qtank_qenh extracted as well, because the drawn Q cell's schematic carries no wire loads, and its largest gap is 4.62 MHz at tt and fast and 3.43 MHz at slow (`signoff run` on each configuration).
+Every figure is from `signoff run signoff/qtank.toml` with qtank_input, qtank_qenh and qtank_varbank extracted and qtank_bias and qtank_buffer from their schematics, at the codes of `spice/trim.spice`. The slow column is the `standin` bench, and the row at 1.26 V is the `trim` bench at the slow corner with vdd at 1.26 V. The tail headroom figures are from `signoff sim` of the `headroom` bench at tt and fast and of the stand-in's headroom deck at slow, rerun once the bench's replica device had the new always-on tail's size. The single-block configurations hold each block's own row with that block extracted. With qtank_input extracted the noise figure is at most 5.47 dB at tt and fast and 5.20 dB at slow. With qtank_qenh extracted Re(Y) stays above 130.0 uS at tt and fast and 90.3 uS at slow. The reach of qtank_varbank is simulated with qtank_qenh extracted as well, because the drawn Q cell's schematic carries no wire loads, and its largest gap is 4.62 MHz at tt and fast and 3.23 MHz at slow (`signoff run` on each configuration).
 
 "Schematic" means the xschem netlists with estimated wire loads and the kit's models. "Extracted" means the block's drawn layout through `signoff`'s extraction, the other blocks as schematics. The kit's varactor model gives NaN above 52.5 C, so every slow figure comes from the stand-in: the same decks and post code with `spice/svaricap_corrected.lib` included ahead of the kit (`standin` bench, `doc/kit_defects.md`). Every open row is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -45,17 +46,17 @@ The response above is from `make response` (tt, committed codes).
 
 | Corner | Q code | coarse code | input code | vtune | result |
 |---|---|---|---|---|---|
-| tt | 14 | 3 | 1 | 0.8625 V | 5.2506 GHz, 60.9 MHz, 37.04 dB, noise figure 5.50 dB |
-| slow | 14 | 2 | 3 | 0.9619 V | 5.2493 GHz, 59.7 MHz, 38.25 dB, 5.21 dB (corrected varactor model) |
-| fast | 11 | 4 | 0 | 0.7875 V | 5.2482 GHz, 61.1 MHz, 36.55 dB, 4.96 dB |
+| tt | 12 | 3 | 1 | 0.8250 V | 5.2520 GHz, 61.8 MHz, 36.92 dB, noise figure 5.47 dB |
+| slow | 12 | 2 | 3 | 0.9263 V | 5.2508 GHz, 56.8 MHz, 38.69 dB, 5.19 dB (corrected varactor model) |
+| fast | 9 | 4 | 1 | 0.7875 V | 5.2483 GHz, 69.0 MHz, 36.92 dB, 4.30 dB |
 
-`make trim` writes these codes into `spice/trim.spice` from the `trim` bench at each corner (the figures above are that bench's). In CI the same bench searches again and the row `trim_codes_differing` fails when a committed code is stale. Each step of the Q DAC moves the bandwidth by at most 11.7 MHz (row `trim_step`), a spare code is left at each end (row `trim_spare_codes`), and the always-on tail is 0.42 of the trimmed current at tt and slow and 0.48 at fast.
+`make trim` writes these codes into `spice/trim.spice` from the `trim` bench at each corner (the figures above are that bench's). In CI the same bench searches again and the row `trim_codes_differing` fails when a committed code is stale. Each step of the Q DAC moves the bandwidth by at most 14.4 MHz (row `trim_step`), a spare code is left at each end (row `trim_spare_codes`), and the always-on tail is 0.40 of the trimmed current at tt and slow and 0.47 at fast.
 
 ### Mismatch and crossings
 
-Twenty fixed-seed mismatch samples at the trimmed tt codes (`signoff run signoff/qtank.toml`, `ac` and `admittance` benches) give a centre spread of 3.90 MHz and a bandwidth spread of 7.36 MHz (sigma), and no sample has negative Re(Y) from 4 to 7 GHz (least 98.1 uS, sample 6, row `admittance_mismatch`). None was retrimmed. Without a retrim four samples fall below 35 dB (33.65, 34.37, 34.41 and 34.64 dB) and one is above 80 MHz (80.8 MHz, the same sample as 33.65 dB); the design leaves mismatch to the per-die trim. The short unit tails match less well than the first cell's long ones, which had a bandwidth spread of 5.79 MHz.
+Twenty fixed-seed mismatch samples at the trimmed tt codes (`signoff run signoff/qtank.toml`, `ac` and `admittance` benches) give a centre spread of 3.29 MHz and a bandwidth spread of 6.24 MHz (sigma), and no sample has negative Re(Y) from 4 to 7 GHz (least 89.4 uS, sample 15, row `admittance_mismatch`). None was retrimmed. Without a retrim no sample falls below 35 dB (least 35.24 dB) or above 80 MHz (most 75.3 MHz); the design still leaves mismatch to the per-die trim. The short unit tails match less well than the first cell's long ones, which had a bandwidth spread of 5.79 MHz.
 
-`make crossings` trims four crossings of the specification's ranges (doc/crossings.md). At ff, -20 C, 1.26 V with wcs passives no Q code reaches the window, and at ss, -20 C, 1.14 V with wcs passives the trim takes the top Q code; both stand in `signoff/pending`.
+`make crossings` trims four crossings of the specification's ranges (doc/crossings.md), and the rows `gain_slow_high_supply` and `bandwidth_slow_high_supply` trim a fifth in CI, ss with wcs passives at 85 C and 1.26 V. At ff, -20 C, 1.26 V with wcs passives no Q code reaches the window, and at ss, 85 C, 1.26 V the trim takes the top Q code, with no spare; both stand in `signoff/pending`.
 
 ## Sign-off
 
@@ -68,17 +69,17 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `signoff/qtank_qenh.toml` | analog | DRC, LVS on the project's own extraction, the admittance with qtank_qenh extracted |
 | `signoff/qtank_varbank.toml` | analog | DRC, LVS on the project's own extraction, reach with qtank_varbank extracted |
 
-Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must be caught:
+Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must be caught. Four are; the input-code fault is a listed miss in `signoff/pending`:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `input_crossover_track.patch` | a copied track number shorts the cascode nodes in qtank_input's layout | LVS in `signoff/qtank_input.toml` |
 | `bias_replica_width.patch` | XMPI in qtank_bias at 0.22 um instead of 2.2 um | `gain_tt_fast` |
-| `input_code_gates_high.patch` | the input-code switches' gates tied to vdd, so every corner runs at input code 3 | `p1db` (-45.76 dBm at fast) |
-| `core_route_load.patch` | the route loads of qtank_core at 100 fF instead of 10 fF, which the model's block runs do not share | `model_agreement` (2.93 dB at slow) |
+| `input_code_gates_high.patch` | the input-code switches' gates tied to vdd, so every corner runs at input code 3 | `p1db`, not caught: -44.92 dBm at fast |
+| `core_route_load.patch` | the route loads of qtank_core at 100 fF instead of 10 fF, which the model's block runs do not share | `model_agreement` (3.10 dB at slow) |
 | `logic_window_off_by_one.patch` | the locking logic's window one reference cycle long | `logic_bench` (320 failures) |
 
-The input-code fault raises the gain at tt and fast (to 38.66 dB at tt) and lowers the model's 1 dB point by as much, from -43.1 to -45.76 dBm at fast; signoff checks only that the named row fails, so whether other rows also fail with it was not read. The route-load fault moves the model's agreement figure (2.93 dB at slow).
+The input-code fault raises the model's gain at tt and fast (to 38.53 and 38.51 dB) and lowers its 1 dB point by about as much, from -43.2 to -44.92 dBm at fast, so p1db stays met. Fast trims at input code 1, so the fault adds only 1.6 dB of gain there. It stays in as a listed miss. Signoff checks only that the named row fails, so whether other rows fail with a fault was not read. The route-load fault moves the model's agreement figure (3.10 dB at slow).
 
 ## Getting started
 

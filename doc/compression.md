@@ -16,15 +16,15 @@ Before any change, scratch block decks of qtank_qenh alone (not in the project) 
 
 So nearly all of the rise came from the tail devices' capacitance on the source nodes, which bypasses the degeneration resistor at high frequency; the wiring gave about 1 %. With ideal tails and a capacitor added on each source node at tt, the rise was +4.7 % at 50 fF, +7.9 % at 100 fF, +10.8 % at 150 fF, +13.3 % at 200 fF and +16.2 % at 300 fF, so the first cell's long tails (l = 0.5 um) acted as about 180 fF on each source node. On the schematic without wiring the rise at tt was +9.7 % with tails of l = 0.5 um, +4.6 % at 0.25 um and +1.9 % at 0.13 um.
 
-The redrawn cell uses unit tails of l = 0.13 um (each unit a 5.6 um device, a 5.6 um switch and its own rppd resistor), with s_p and s_n on separate spines. Its model block run (`signoff run signoff/qtank.toml`, `model` bench, drawn blocks extracted) prints the pair's conductance:
+The redrawn cell uses unit tails of l = 0.13 um (each unit a 6.44 um device, a 6.435 um switch and its own rppd resistor), with s_p and s_n on separate spines. Its model block run (`signoff run signoff/qtank.toml`, `model` bench, drawn blocks extracted) prints the pair's conductance:
 
 | Corner | Pair at 5.25 GHz | Pair at 7 GHz | Rise |
 |---|---|---|---|
-| tt | -2566 uS | -2719 uS | 5.96 % |
-| slow (corrected varactor) | -2533 uS | -2703 uS | 6.69 % |
-| fast | -2591 uS | -2733 uS | 5.51 % |
+| tt | -2564 uS | -2728 uS | 6.40 % |
+| slow (corrected varactor) | -2541 uS | -2721 uS | 7.07 % |
+| fast | -2571 uS | -2724 uS | 5.95 % |
 
-The rise is near the plan's 5 % and not below it. It was not split into tails and wiring for the redrawn cell; its source nodes carry 6.5 to 6.7 fF of wiring to vss and 0.65 fF between them (doc/floorplan.md). With the smaller rise the rising-loss branch's resistors are 14 um wide instead of 9 um (about 13 ohm instead of 22 ohm), and Re(Y) from 4 to 7 GHz stays positive at every corner.
+The rise is near the plan's 5 % and not below it. It was not split into tails and wiring for the redrawn cell; its source nodes carry 6.9 to 7.1 fF of wiring to vss and 0.62 fF between them (doc/floorplan.md). With the smaller rise the rising-loss branch's resistors are 14 um wide instead of 9 um (about 13 ohm instead of 22 ohm), and Re(Y) from 4 to 7 GHz stays positive at every corner.
 
 ## The 1 dB point now
 
@@ -32,11 +32,11 @@ From `signoff run signoff/qtank.toml` (drawn blocks extracted, committed trim co
 
 | Corner | Trim (Q, coarse, input, vtune) | Gain | Bandwidth | Compression at -45 dBm | 1 dB point, model |
 |---|---|---|---|---|---|
-| tt | 14, 3, 1, 0.8625 V | 37.04 dB | 60.9 MHz | 0.55 dB | -42.0 dBm |
-| slow (corrected varactor) | 14, 2, 3, 0.9619 V | 38.25 dB | 59.7 MHz | 0.03 dB | -39.1 dBm |
-| fast | 11, 4, 0, 0.7875 V | 36.55 dB | 61.1 MHz | 0.69 dB | -43.1 dBm |
+| tt | 12, 3, 1, 0.8250 V | 36.92 dB | 61.8 MHz | 0.53 dB | -41.8 dBm |
+| slow (corrected varactor) | 12, 2, 3, 0.9263 V | 38.58 dB | 55.9 MHz | -0.19 dB | -39.1 dBm |
+| fast | 9, 4, 1, 0.7875 V | 36.92 dB | 69.0 MHz | 0.71 dB | -43.2 dBm |
 
-Gain and bandwidth are the AC bench's at tt and fast and the model's small-signal run at slow. The row p1db (at least -45 dBm) is met at every corner, with 1.9 dB to spare at fast. The tones on transistors are in `doc/crossings.md`.
+Gain and bandwidth are the AC bench's at tt and fast and the model's small-signal run at slow. A negative compression is a gain that rises with the tone. The row p1db (at least -45 dBm) is met at every corner, with 1.8 dB to spare at fast. The tones on transistors are in `doc/crossings.md`.
 
 ## Attempts
 
@@ -55,10 +55,10 @@ Attempt 0's earlier levers, kept from the first revision: a 70 MHz trim target g
 What moved the 1 dB point, lever by lever:
 
 - Less loss for the pair to cancel: the short unit tails cut the pair's rise from about 12.5 % to about 6 %, so the rising-loss branch could shrink; the smaller varactor bank (attempt 5) also carries less loss.
-- Gain nearer 36.5 dB: the input code lowers the input pair's current where the noise figure allows (tt and fast: input codes 1 and 0, gains 37.04 and 36.55 dB). At slow the noise figure needs code 3 (5.21 dB; code 2 gives 5.63 dB), so slow keeps 38.25 dB of gain, and it still has the widest margin because its pair compresses least.
-- The bandwidth ceiling: the trim takes the widest Q code whose bandwidth is not above 70 MHz. With a DAC step of 9.6 to 11.7 MHz the trimmed bandwidth lands anywhere from about 59 to 70 MHz; at this build it landed near 60 MHz at every corner, so this lever gave nothing here and a future trim may gain up to 1.5 dB from it.
-- More pair current within 10 mW: the trimmed pair carries 2.62 mA a side at tt (24 units of 109 uA), and the supply takes 8.04 mA (9.65 mW) at tt (scratch operating-point deck on signoff's tt cells, not in the project; the `power` bench holds the row).
+- Gain nearer 36.5 dB: the input code lowers the input pair's current where the noise figure allows (tt and fast: input code 1, gains 36.92 and 36.92 dB). At slow the noise figure needs code 3 (5.19 dB; code 2 gives 5.61 dB), so slow keeps 38.69 dB of gain, and it still has the widest margin because its pair compresses least.
+- The bandwidth ceiling: the trim takes the widest Q code whose bandwidth is not above 70 MHz. With a DAC step of 11.2 to 14.4 MHz the trimmed bandwidth lands anywhere from about 56 to 70 MHz; at this build it landed at 61.8, 56.8 and 69.0 MHz at tt, slow and fast.
+- More pair current within 10 mW: the trimmed pair carries 2.55 mA a side at tt (20 units of 128 uA, from a scratch operating-point deck of qtank_qenh and qtank_bias, not in the project), and the supply takes 9.50 mW at tt (`power` bench).
 
 ## Planted fault
 
-`tests/faults/input_code_gates_high.patch` ties the gates of the input-code switches to vdd, so every corner runs at input code 3. The model's 1 dB point at fast falls from -43.1 to -45.76 dBm and the p1db row fails there (`signoff run signoff/qtank.toml`, faults); at tt it falls to -43.9 dBm (`signoff sim` of the `model` bench on the patched copy).
+`tests/faults/input_code_gates_high.patch` ties the gates of the input-code switches to vdd, so every corner runs at input code 3. The model's 1 dB point falls from -41.8 to -43.8 dBm at tt and from -43.2 to -44.92 dBm at fast (`signoff run signoff/qtank.toml`, faults), so the p1db row is still met and the fault is not caught. Fast trims at input code 1, and moving it to code 3 adds 1.6 dB of gain. The fault stays in `signoff/pending` as a listed miss.

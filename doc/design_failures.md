@@ -140,6 +140,21 @@ Attempts, each on a scratch copy with the extracted netlist edited to the new si
 
 With half the degeneration the tails' noise reaches the tank less degenerated, and the noise figure at slow rises unless the units carry more current, which takes back the headroom. Not fixed: the design keeps the 1.75 um unit resistor and the 70 um RR, and `standin_tail_headroom` stands in `signoff/pending`. The lever left is a lower current density in the tails (wider unit tails with the reference widened alike) or a wider pair to lift the source nodes, both changes to the drawn unit cell.
 
+## Slow transistors at the top of the supply beyond the Q DAC
+At ss with wcs passives, 85 C and 1.26 V the trim found no setting: at coarse code 4 and mid vtune Q code 15 gave 78.9 MHz, and every lower code was wider (`signoff sim signoff/qtank.toml trim --corner slow --at vdd=1.26`, rows `gain_slow_high_supply` and `bandwidth_slow_high_supply`). The three corners and the four crossings of `make crossings` have no case with slow transistors, hot, at 1.26 V.
+
+Cause: at a fixed code the Q cell's conductance at 5.25 GHz fell by 5.3 % between 1.14 and 1.26 V at slow (-1651 to -1564 uS at code 15), against 1.9 % at tt and 0.8 % at fast. The tank, and with it the pair's sources, sits about 0.1 V higher at 1.26 V. At slow and 1.14 V the tails are at the edge of triode, and their output conductance shunts the split-source resistor and adds to the pair's conductance; 0.1 V higher it adds much less. With ideal current sources in place of the tails the pair's conductance moved by 0.1 % over the same range. The same output conductance carries most of a DAC step (5 % more current in ideal tails moves the conductance by 0.6 %), so the dependence stays, and the DAC's range had been set at slow and 1.14 V. These figures are from scratch decks of qtank_qenh and qtank_bias alone at code 15, not kept in the project.
+
+Attempts, each on a scratch copy with the extracted and schematic netlists edited to the new sizes (`signoff sim` of the `trim` bench at tt, slow, fast, slow at 1.26 V and the four crossings):
+
+| Attempt | Always-on units | Unit | Result |
+|---|---|---|---|
+| 1 | 8 | 1.15 times the current at 1/1.15 of the density (7.4 um), MR 3.68 um, RD 1.1 um long | slow at 1.26 V trimmed at code 15 (60.8 MHz, 37.71 dB), but slow and cold and slow with bcs passives no longer trimmed, and the noise figure rose by 0.15 to 0.25 dB (5.76 dB at slow with bcs passives) |
+| 2 | 9 | 1.1 times the current at the same density | every case trimmed (slow at 1.26 V at code 15, 63.8 MHz), but an odd always-on group cannot share the array's centre with the single q0 unit |
+| 3 | 8 | 1.15 times the current at the same density | every case trimmed, taken |
+
+Fix: eight always-on units and a unit of 6.44 um with a 1.01 um wide resistor, so that the unit keeps its current density and its 66 mV drop at tt and carries 1.15 times the current. The always-on share of the trimmed current is 0.40 at tt and slow and 0.47 at fast, and the top code reaches slow at 1.26 V. Drawn and extracted, the trim takes Q code 15 there with 62.3 MHz and 37.92 dB; code 14 gives 72.3 MHz, inside the specification but above the trim's 70 MHz ceiling, so no spare code is left there (`crossing_slow_high_supply` in `signoff/pending`). One step now moves the bandwidth by up to 14.4 MHz at slow, against 11.7 MHz before.
+
 ## Logic block below the kit's density rules
 The kit's minimal KLayout deck, run once on the flow's GDS, reported ten density and fill items: Activ at 24.3 %, Metal1 to Metal5 at 18.7 to 32.0 % against at least 35 %. The block is small, so the deck measures each layer over its own outline, and the stock flow fills only the core with coarse shapes. The kit's filler macros alone still left six items, and they fill only inside an EdgeSeal ring that a block does not have.
 
