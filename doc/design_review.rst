@@ -244,6 +244,11 @@ Severity: serious means a binding row fails at some corner as planned. Minor mea
      - moderate
      - Eight always-on units and a unit tail 1.15 times larger.
      - ``gain_slow_high_supply`` and ``bandwidth_slow_high_supply`` (37.92 dB, 62.3 MHz); no spare code, ``crossing_slow_high_supply``.
+   * - G2
+     - Codes trimmed at 27 C and 1.2 V, then held, fail the bandwidth row at 85 C at fast.
+     - minor
+     - The datasheet says to trim at the operating supply and temperature.
+     - doc/datasheet.md.
    * - K1
      - The kit's svaricap well diode (dsubw, vj = 0.1 V, no tlevc) gives NaN from 52.5 C with a positively biased well.
      - serious

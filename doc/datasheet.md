@@ -2,7 +2,7 @@
 
 macaw-qtank is a 5.25 GHz differential low-noise amplifier for a direct-conversion 802.11a receiver on IHP SG13G2 (sg13_lv MOS, cap_cmim, 1.2 V). A cascoded common-source pair drives an LC tank whose loss is mostly cancelled by a cross-coupled NMOS pair, so the LNA is also a tunable pre-select filter ahead of the mixer: about 37 dB of voltage gain in 57 to 69 MHz. A 4-bit tail DAC trims the bandwidth, a 2-bit input-current code holds the gain near 36.5 dB where the noise figure allows, and a 3-bit varactor bank with one fine-tune varactor sets the centre. A source follower drives the mixer. The tank, tail and match inductors are lumped models with a Q of 10 at 5.25 GHz outside the drawn core.
 
-The centre is meant to be held on chip by a replica oscillator built from the same tank cells and the locking logic in `rtl/qtank_lock.sv` (doc/logic.md). The bandwidth code comes from trim at production test.
+The centre is meant to be held on chip by a replica oscillator built from the same tank cells and the locking logic in `rtl/qtank_lock.sv` (doc/logic.md). The Q and input codes must be trimmed at the operating supply and temperature. Codes trimmed at 27 C and 1.2 V and then held fail the bandwidth row at 85 C at the fast corner.
 
 ## Ports
 
@@ -55,6 +55,8 @@ The model's 1 dB points agree with tones on transistors within 0.3 dB at tt and 
 The curves are from `make datasheet-plots` (the `ac`, `noise`, `admittance` and `replica` benches at each corner, slow through the stand-in) and `make compression-plot` (the `model` bench at each corner with the tones of `make p1db-transistors`).
 
 ## Trim codes
+
+The trim runs at each corner's own supply and temperature (tt 1.2 V and 27 C, slow 1.14 V and 85 C, fast 1.26 V and -20 C), and each row's codes hold only there.
 
 | Corner | Q code | Coarse code | Input code | vtune | Centre, bandwidth, gain, noise figure |
 |---|---|---|---|---|---|
