@@ -93,7 +93,7 @@ The prerequisites are ngspice 45, xschem, KLayout, Magic and netgen, the IHP SG1
 - `make logic` runs the locking logic's testbench and reset test in Icarus (about a minute, `doc/logic.md`), and `make flow` its stock OpenROAD flow with the kit's fill, its KLayout deck and timing at slow and fast (about 4 minutes, `doc/flow.md`).
 - Outside CI: `make crossings`, `make tone45`, `make p1db-transistors`, `make kit-defects`, `make replica-table` (rewrites `rtl/bench/replica_table.svh`), `make datasheet-plots` and `make touchstone` (S-parameters at each corner in `build/touchstone/`).
 
-In the last `.ci/run` on a fresh clone with an empty HOME (commit 8cc9fa3, 8 cores) `signoff run signoff/qtank.toml` spent 898 s on its rows, most of it the stand-in, the 20 mismatch samples, the model and the logic flow, and 590 s on its four planted faults; the whole `.ci/run` took 26 min 56 s.
+In the last `.ci/run` on a fresh clone with an empty HOME (commit 631c5cd, 8 cores) `signoff run signoff/qtank.toml` spent 980 s on its rows, most of it the stand-in, the 20 mismatch samples, the model, the two trims at slow and the logic flow, and 652 s on its four planted faults; the whole `.ci/run` took 29 min 32 s.
 
 ## Files
 

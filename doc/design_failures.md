@@ -149,9 +149,9 @@ Attempts, each on a scratch copy with the extracted and schematic netlists edite
 
 | Attempt | Always-on units | Unit | Result |
 |---|---|---|---|
-| 1 | 8 | 1.15 times the current at 1/1.15 of the density (7.4 um), MR 3.68 um, RD 1.1 um long | slow at 1.26 V trimmed at code 15 (60.8 MHz, 37.71 dB), but slow and cold and slow with bcs passives no longer trimmed, and the noise figure rose by 0.15 to 0.25 dB (5.76 dB at slow with bcs passives) |
-| 2 | 9 | 1.1 times the current at the same density | every case trimmed (slow at 1.26 V at code 15, 63.8 MHz), but an odd always-on group cannot share the array's centre with the single q0 unit |
-| 3 | 8 | 1.15 times the current at the same density | every case trimmed, taken |
+| 1 | 8 | 1.15 times the current at 1/1.15 of the density (7.4 um), MR 3.68 um, RD 1.1 um long | slow at 1.26 V trimmed at code 15 (60.8 MHz, 37.71 dB), but slow and cold and slow with bcs passives no longer trimmed, and at the same input code the noise figure rose by 0.16 to 0.25 dB at slow, fast and slow with bcs passives (5.76 dB there) |
+| 2 | 9 | 1.1 times the current at the same density | every case but ff with wcs passives trimmed (slow at 1.26 V at code 15, 63.8 MHz), but an odd always-on group cannot share the array's centre with the single q0 unit |
+| 3 | 8 | 1.15 times the current at the same density | every case but ff with wcs passives trimmed; taken |
 
 Fix: eight always-on units and a unit of 6.44 um with a 1.01 um wide resistor, so that the unit keeps its current density and its 66 mV drop at tt and carries 1.15 times the current. The always-on share of the trimmed current is 0.40 at tt and slow and 0.47 at fast, and the top code reaches slow at 1.26 V. Drawn and extracted, the trim takes Q code 15 there with 62.3 MHz and 37.92 dB; code 14 gives 72.3 MHz, inside the specification but above the trim's 70 MHz ceiling, so no spare code is left there (`crossing_slow_high_supply` in `signoff/pending`). One step now moves the bandwidth by up to 14.4 MHz at slow, against 11.7 MHz before.
 
