@@ -46,3 +46,14 @@ def test_no_multiplier_on_own_subcircuits():
         for line in path.read_text().splitlines():
             if re.match(r"(?i)^x", line) and re.search(r"\bqtank_\w+\b", line):
                 assert not re.search(r"(?i)\bm\s*=", line), f"{path.name}: {line}"
+
+
+def test_headroom_replica_is_the_always_on_tail():
+    # The headroom bench reads Vdsat from a replica biased at XT0P's voltages, so it must keep XT0P's size.
+    size = r"w=(\S+?)(?:u|e-6)? l=(\S+?)(?:u|e-6)? ng=(\d+)"
+    replica = re.search(r"(?im)^xreplica .* sg13_lv_nmos " + size, (ROOT / "benches" / "headroom.sp").read_text())
+    assert replica, "benches/headroom.sp has no replica device"
+    for tail in ("XT0P", "XT0N"):
+        device = re.search(rf"(?m)^{tail} .* sg13_lv_nmos " + size, netlist("qtank_qenh"))
+        assert device, f"qtank_qenh has no {tail}"
+        assert [float(value) for value in replica.groups()] == [float(value) for value in device.groups()], tail
