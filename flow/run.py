@@ -22,7 +22,9 @@ KIT_MACROS = "ihp-sg13g2/libs.tech/klayout/tech/macros"
 
 
 class FlowError(Exception):
-    pass
+    def __init__(self, message, log=None):
+        super().__init__(message)
+        self.log = log
 
 
 def work_home():
@@ -39,7 +41,7 @@ def run_logged(command, log, env=None):
     except OSError as error:
         raise FlowError(f"cannot run {command[0]}: {error}") from None
     if result.returncode != 0:
-        raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}")
+        raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}", log)
 
 
 # STOCK FLOW
@@ -96,7 +98,7 @@ def fill_and_check(work, flow_home, pdk_root):
                 "-rd", f"macros={macros}", "-rd", f"output_file={filled}", str(final)], fill_log)
     densities = re.findall(r"^density (\S+) (\S+)$", fill_log.read_text(), re.MULTILINE)
     if not filled.is_file() or not densities:
-        raise FlowError(f"no filled GDS or densities, see {fill_log}")
+        raise FlowError(f"no filled GDS or densities, see {fill_log}", fill_log)
 
     report = work / "reports" / PLATFORM / DESIGN / "base" / "6_filled_drc.lyrdb"
     drc_log = work / "drc.log"
@@ -104,7 +106,7 @@ def fill_and_check(work, flow_home, pdk_root):
                 "-rd", "threads=2", "-r", str(deck)], drc_log)
     total = re.findall(r"^Number of DRC errors: (\d+)$", drc_log.read_text(), re.MULTILINE)
     if len(total) != 1 or not report.is_file():
-        raise FlowError(f"no DRC count or report, see {drc_log}")
+        raise FlowError(f"no DRC count or report, see {drc_log}", drc_log)
     try:
         root = ElementTree.parse(report).getroot()
     except ElementTree.ParseError as error:
@@ -121,7 +123,7 @@ def fill_and_check(work, flow_home, pdk_root):
             raise FlowError(f"{report} lists an item of unknown rule {rule!r}")
         counts[rule] = counts.get(rule, 0) + 1
     if sum(counts.values()) != int(total[0]):
-        raise FlowError(f"{report} lists {sum(counts.values())} items, {drc_log} {total[0]}")
+        raise FlowError(f"{report} lists {sum(counts.values())} items, {drc_log} {total[0]}", drc_log)
 
     print("note: density (%) " + ", ".join(f"{name} {value}" for name, value in densities))
     for rule, count in counts.items():
@@ -147,7 +149,7 @@ def time_corner(work, flow_home, corner):
 def read_timing(text, corner, log):
     """({(check, clock): slack}, unrouted nets) from the timing session's printout."""
     if "constraints incomplete" in text:
-        raise FlowError(f"check_setup found unconstrained or unclocked paths at {corner}, see {log}")
+        raise FlowError(f"check_setup found unconstrained or unclocked paths at {corner}, see {log}", log)
 
     slack = {}
     for check, clock, value in re.findall(r"^slack (setup|hold) (\S+) (\S+)$", text, re.MULTILINE):
@@ -156,18 +158,18 @@ def read_timing(text, corner, log):
         except ValueError:
             number = math.nan
         if not math.isfinite(number):
-            raise FlowError(f"no {check} path on {clock} at {corner}, see {log}")
+            raise FlowError(f"no {check} path on {clock} at {corner}, see {log}", log)
         if clock not in CLOCKS or (check, clock) in slack:
-            raise FlowError(f"unexpected {check} slack line for {clock} at {corner}, see {log}")
+            raise FlowError(f"unexpected {check} slack line for {clock} at {corner}, see {log}", log)
         slack[check, clock] = number
     for check in ("setup", "hold"):
         for clock in CLOCKS:
             if (check, clock) not in slack:
-                raise FlowError(f"no {check} slack for {clock} at {corner}, see {log}")
+                raise FlowError(f"no {check} slack for {clock} at {corner}, see {log}", log)
 
     unrouted = re.findall(r"^unrouted (\d+)$", text, re.MULTILINE)
     if len(unrouted) != 1:
-        raise FlowError(f"no count of unrouted nets at {corner}, see {log}")
+        raise FlowError(f"no count of unrouted nets at {corner}, see {log}", log)
     return slack, int(unrouted[0])
 
 
@@ -189,6 +191,10 @@ def main():
             hold += [slack["hold", clock] for clock in CLOCKS]
             unrouted.append(count)
     except FlowError as error:
+        # The failing tool's last lines go first, so that the reason stands in this command's own log
+        if error.log is not None and Path(error.log).is_file():
+            print(f"last lines of {error.log}:", file=sys.stderr)
+            print("\n".join(Path(error.log).read_text(errors="replace").splitlines()[-15:]), file=sys.stderr)
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
 
